@@ -1,0 +1,45 @@
+# Auto-ranging TIA macro: cosimulation build, typical run, tests and sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/tia.toml
+JOBS ?= $(shell nproc)
+CORNER ?= tt
+BENCH ?= cal
+
+RTL := rtl/tia_ctrl_cosim.sv rtl/tia_ctrl.sv
+VVP := build/rtl/tia_ctrl.vvp
+
+.PHONY: all rtl typical sim test signoff clean
+
+all: typical
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Calibration from power-up and a read on every range, at the typical corner
+typical: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) cal read --corner tt -j $(JOBS) --out build/typical
+	@cat build/typical/spec/table.md
+
+# One bench at one corner while designing: make sim BENCH=loop CORNER=fast
+sim: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/sim-$(BENCH)-$(CORNER)
+
+test: $(VVP)
+	$(MAKE) signoff
+
+# Sign-off of every configuration; OPEN passes (every miss is on signoff/pending), FAIL and ERROR do not.
+signoff: $(VVP)
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config -j $(JOBS) | tee build/signoff-$$name.log; \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1;; esac; \
+	done
+
+clean:
+	rm -rf build

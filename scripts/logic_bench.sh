@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# Logic bench of tia_ctrl: self-checking testbench and reset test in Icarus
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+rtl=${TIA_CTRL_RTL:-$root/rtl}
+cases=${TIA_CTRL_CASES:-$root/tests/cases/tia_ctrl_offsets.txt}
+out=${TIA_CTRL_OUT:-${SIGNOFF_DIR:-$root/build/rtl}}
+mkdir -p "$out"
+
+sources=("$rtl/tia_ctrl_cosim.sv" "$rtl/tia_ctrl.sv")
+
+# figure from a log, which must hold it exactly once
+figure() {
+  local name=$1 log=$2 lines
+  lines=$(grep -E "^$name = [0-9]+$" "$log" || true)
+  if [ "$(printf '%s' "$lines" | grep -c .)" != 1 ]; then
+    echo "logic_bench: no single '$name' line in $log" >&2
+    exit 1
+  fi
+  printf '%s\n' "$lines"
+}
+
+iverilog -g2012 -o "$out/tb_tia_ctrl.vvp" -s tb_tia_ctrl \
+  "$root/tests/logic/tb_tia_ctrl.sv" "${sources[@]}"
+iverilog -g2012 -o "$out/tb_tia_ctrl_reset.vvp" -s tb_tia_ctrl_reset \
+  "$root/tests/logic/tb_tia_ctrl_reset.sv" "${sources[@]}"
+
+if ! vvp -n "$out/tb_tia_ctrl.vvp" "+cases=$cases" > "$out/tb_tia_ctrl.log" 2>&1; then
+  tail -n 5 "$out/tb_tia_ctrl.log" >&2
+  exit 1
+fi
+if ! vvp -n "$out/tb_tia_ctrl_reset.vvp" > "$out/tb_tia_ctrl_reset.log" 2>&1; then
+  tail -n 5 "$out/tb_tia_ctrl_reset.log" >&2
+  exit 1
+fi
+
+failures=$(figure failures "$out/tb_tia_ctrl.log")
+unknowns=$(figure reset_unknowns "$out/tb_tia_ctrl_reset.log")
+echo "$failures"
+echo "$unknowns"

@@ -1,0 +1,390 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of tia_ctrl around models of the op-amp, trim DAC and comparator
+module tb_tia_ctrl;
+
+  localparam int PERIOD_NS = 4000;
+  localparam int COMPARE_SETTLE_NS = 1000;
+  localparam int CAL_CLOCKS = 16;
+  localparam int MAX_CASES = 2048;
+
+  // pins, through the cosimulation wrapper
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic [2:0] range;
+  logic       cmp;
+  wire [28:0] pins_out;
+
+  tia_ctrl_cosim dut (.pins_in({clk, rst_n, range, cmp}), .pins_out(pins_out));
+
+  wire       cal_done  = pins_out[28];
+  wire       iso       = pins_out[27];
+  wire       park      = pins_out[26];
+  wire       tie       = pins_out[25];
+  wire       fol       = pins_out[24];
+  wire       cmp_en    = pins_out[23];
+  wire       cal_half  = pins_out[22];
+  wire [5:0] trim      = pins_out[21:16];
+  wire [7:0] force_sel = pins_out[15:8];
+  wire [7:0] sense_sel = pins_out[7:0];
+
+  always #(PERIOD_NS / 2) clk = ~clk;
+
+  // checks, counted by kind
+  typedef enum int {
+    SEQUENCE, CODE, RESIDUAL, CAL_DONE_TIMING, RANGE_IGNORED, RANGE_DECODE,
+    MAKE_BEFORE_BREAK, RESET_STATE, EDGE_ALIGNED, CASE_LIST, KINDS
+  } kind_t;
+
+  int failures = 0;
+  int checks [KINDS];
+  int failed [KINDS];
+  int seed = 1;
+
+  function automatic string kind_name(input kind_t kind);
+    case (kind)
+      SEQUENCE:          return "sequence";
+      CODE:              return "code";
+      RESIDUAL:          return "residual";
+      CAL_DONE_TIMING:   return "cal_done_timing";
+      RANGE_IGNORED:     return "range_ignored";
+      RANGE_DECODE:      return "range_decode";
+      MAKE_BEFORE_BREAK: return "make_before_break";
+      RESET_STATE:       return "reset_state";
+      EDGE_ALIGNED:      return "edge_aligned";
+      default:           return "case_list";
+    endcase
+  endfunction
+
+  task automatic check(input bit ok, input kind_t kind, input string what);
+    checks[kind]++;
+    if (!ok) begin
+      failed[kind]++;
+      failures++;
+      if (failures <= 50) $display("FAIL at %0t ns (%s): %s", $time, kind_name(kind), what);
+    end
+  endtask
+
+  // op-amp and steering trim DAC
+  // A code step moves one DAC unit from one side of the mirror to the other,
+  // so it is worth two units. The calibration element is one unit, half a step.
+  int offset_uv;
+  int step_uv;
+
+  function automatic int vos_uv(input int offset, input int step, input logic [5:0] code,
+                                input logic half);
+    int unit, code_int, half_int;
+    unit = step / 2;
+    code_int = code;
+    half_int = half;
+    return offset - (2 * (code_int - 32) - half_int) * unit;
+  endfunction
+
+  // exhaustive search for the highest code whose trial still leaves Vos above zero
+  function automatic int expected_code(input int offset, input int step);
+    int best;
+    best = 0;
+    for (int code = 0; code < 64; code++)
+      if (vos_uv(offset, step, code[5:0], 1'b1) > 0) best = code;
+    return best;
+  endfunction
+
+  // comparator
+  // In the compare phase OUT runs away from VREF + Vos with the sign of Vos, and
+  // lsdown follows once OUT has moved. Elsewhere its output is taken as noise.
+  wire comparing = tie && !fol;
+  time compare_start;
+
+  always @(posedge comparing) compare_start = $time;
+
+  initial begin
+    cmp = 1'b0;
+    #17;
+    forever begin
+      if (cmp_en !== 1'b1)
+        cmp = 1'b0;
+      else if (comparing && $time - compare_start >= COMPARE_SETTLE_NS)
+        cmp = vos_uv(offset_uv, step_uv, trim, cal_half) > 0;
+      else
+        cmp = $random(seed) & 1;
+      #50;
+    end
+  end
+
+  // outputs move only on a clock edge or a reset assertion
+  time last_clock_edge = 0;
+  time last_reset_fall = 0;
+
+  always @(posedge clk) last_clock_edge = $time;
+  always @(negedge rst_n) last_reset_fall = $time;
+  always @(pins_out)
+    check($time == last_clock_edge || $time == last_reset_fall, EDGE_ALIGNED,
+          $sformatf("outputs changed away from a clock edge or reset (%h)", pins_out));
+
+  // schedule monitor
+  // Every clock after release is compared with the sequence, half a clock after its edge.
+  bit         monitor_on = 1'b0;
+  int         edges = 0;
+  int         final_code;
+  logic [2:0] range_at_edge [0:7];
+  logic [7:0] last_force;
+
+  always @(posedge clk)
+    if (monitor_on) begin
+      edges++;
+      range_at_edge[edges % 8] = range;
+    end
+
+  function automatic logic [2:0] followed_range(input int n);
+    return n <= 14 ? 3'd7 : range_at_edge[n % 8];
+  endfunction
+
+  function automatic logic [5:0] trial_code(input int decision, input int code);
+    int decided_mask;
+    decided_mask = (63 << (6 - decision)) & 63;
+    return (code & decided_mask) | (32 >> decision);
+  endfunction
+
+  function automatic int ones(input logic [7:0] bits);
+    int count;
+    count = 0;
+    for (int i = 0; i < 8; i++) count += bits[i];
+    return count;
+  endfunction
+
+  task automatic check_clock(input int n);
+    int step;
+    logic [7:0] selected;
+    logic [5:0] code;
+    step = n < 2 ? 0 : n - 2;
+    selected = n < 3 ? 8'h80 : (8'd1 << followed_range(n - 2)) | (8'd1 << followed_range(n - 3));
+    code = step <= 11 ? trial_code(step / 2, final_code) : final_code[5:0];
+
+    check(fol      === (step % 2 == 0 && step <= 12), SEQUENCE, $sformatf("edge %0d: fol %b", n, fol));
+    check(tie      === (step % 2 == 1 && step <= 11), SEQUENCE, $sformatf("edge %0d: tie %b", n, tie));
+    check(cal_half === (step <= 11), SEQUENCE, $sformatf("edge %0d: cal_half %b", n, cal_half));
+    check(iso      === (step >= 13), SEQUENCE, $sformatf("edge %0d: iso %b", n, iso));
+    check(park     === (step < 13), SEQUENCE, $sformatf("edge %0d: park %b", n, park));
+    check(cmp_en   === (step < 14), SEQUENCE, $sformatf("edge %0d: cmp_en %b", n, cmp_en));
+    check(cal_done === (step >= 14), SEQUENCE, $sformatf("edge %0d: cal_done %b", n, cal_done));
+    check(trim === code, SEQUENCE, $sformatf("edge %0d: trim %b, expected %b", n, trim, code));
+
+    // RANGE is first seen on the edge after cal_done
+    check(sense_sel === selected, step <= 14 ? RANGE_IGNORED : RANGE_DECODE,
+          $sformatf("edge %0d: sense_sel %b, expected %b", n, sense_sel, selected));
+    check(force_sel === (step >= 13 ? selected : 8'h00), step <= 14 ? RANGE_IGNORED : RANGE_DECODE,
+          $sformatf("edge %0d: force_sel %b, expected %b", n, force_sel, selected));
+
+    // make before break, once the loop is closed
+    if (step >= 14) begin
+      check(force_sel === sense_sel, MAKE_BEFORE_BREAK, $sformatf("edge %0d: force and sense differ", n));
+      check(ones(force_sel) >= 1 && ones(force_sel) <= 2, MAKE_BEFORE_BREAK,
+            $sformatf("edge %0d: %0d force gates on", n, ones(force_sel)));
+      check((force_sel & last_force) != 8'h00, MAKE_BEFORE_BREAK,
+            $sformatf("edge %0d: force %b shares no gate with %b", n, force_sel, last_force));
+    end
+    last_force = force_sel;
+  endtask
+
+  always @(negedge clk)
+    if (monitor_on && edges > 0) check_clock(edges);
+
+  // stimulus helpers
+  function automatic int random_below(input int limit);
+    return $unsigned($random(seed)) % limit;
+  endfunction
+
+  task automatic assert_reset();
+    @(negedge clk);
+    #(1 + random_below(1900));
+    rst_n = 1'b0;
+    monitor_on = 1'b0;
+    #10;
+    check({cal_done, iso, park, tie, fol, cmp_en, cal_half} === 7'b0010111 &&
+          trim === 6'b100000 && force_sel === 8'h00 && sense_sel === 8'h80, RESET_STATE,
+          $sformatf("state right after reset %h", pins_out));
+  endtask
+
+  task automatic release_reset(input int delay_ns, output time release_time);
+    @(posedge clk);
+    #(delay_ns);
+    rst_n = 1'b1;
+    release_time = $time;
+    edges = 0;
+    last_force = 8'h00;
+    monitor_on = 1'b1;
+  endtask
+
+  // a reset that arrives in the middle of a calibration or of operation
+  task automatic interrupted_calibration();
+    time release_time;
+    assert_reset();
+    repeat (2) @(posedge clk);
+    release_reset(1 + random_below(3998), release_time);
+    repeat (1 + random_below(CAL_CLOCKS + 4)) @(posedge clk);
+  endtask
+
+  // range changes after calibration
+  task automatic change_range(input int pattern);
+    logic [2:0] target;
+    target = random_below(8);
+    case (pattern % 4)
+      0: begin
+        @(posedge clk);
+        #(1 + random_below(3998));
+        range = target;
+      end
+      1: begin
+        // one bit on each of three edges
+        for (int i = 0; i < 3; i++) begin
+          @(posedge clk);
+          #(1 + random_below(3998));
+          range[i] = target[i];
+        end
+      end
+      2: begin
+        // bits split just before and just after an edge
+        @(negedge clk);
+        #(PERIOD_NS / 2 - 1);
+        range[0] = target[0];
+        #2;
+        range[2:1] = target[2:1];
+      end
+      3: begin
+        // a one-clock glitch on the pins
+        @(posedge clk);
+        #(1 + random_below(3998));
+        range = ~range;
+        @(posedge clk);
+        #(1 + random_below(3998));
+        range = ~range;
+      end
+    endcase
+    repeat (5) @(posedge clk);
+  endtask
+
+  // one calibration from a reset in operation
+  int  case_count = 0;
+  time done_time;
+
+  always @(posedge cal_done) done_time = $time;
+
+  task automatic calibrate(input int offset, input int step, input int listed_code);
+    time release_time, first_edge;
+    int delay_ns, residual;
+    bit in_reach;
+
+    assert_reset();
+    offset_uv = offset;
+    step_uv = step;
+    final_code = expected_code(offset, step);
+    if (listed_code >= 0)
+      check(final_code == listed_code, CASE_LIST,
+            $sformatf("model gives code %0d for listed offset %0d uV, listed %0d",
+                      final_code, offset, listed_code));
+    repeat (2) @(posedge clk);
+
+    // release phase from just after an edge to just before the next
+    case (case_count % 4)
+      0: delay_ns = 1;
+      1: delay_ns = PERIOD_NS - 1;
+      default: delay_ns = 1 + random_below(PERIOD_NS - 2);
+    endcase
+    done_time = 0;
+    release_reset(delay_ns, release_time);
+    first_edge = release_time - delay_ns + PERIOD_NS;
+
+    // RANGE must be ignored until cal_done
+    for (int i = 0; i < CAL_CLOCKS - 2; i++) begin
+      @(posedge clk);
+      #(1 + random_below(PERIOD_NS - 2));
+      if (random_below(2)) range = random_below(8);
+    end
+    repeat (4) @(posedge clk);
+
+    // cal_done on the sixteenth edge after release, at most 64 us
+    check(done_time == first_edge + (CAL_CLOCKS - 1) * PERIOD_NS, CAL_DONE_TIMING,
+          $sformatf("cal_done at %0t ns, released at %0t ns", done_time, release_time));
+    check(done_time > release_time && done_time - release_time <= CAL_CLOCKS * PERIOD_NS,
+          CAL_DONE_TIMING,
+          $sformatf("cal_done %0t ns after release", done_time - release_time));
+
+    // search result and residual of the trimmed op-amp
+    check(trim === final_code[5:0], CODE,
+          $sformatf("offset %0d uV step %0d uV: code %0d, expected %0d",
+                    offset, step, trim, final_code));
+    residual = vos_uv(offset, step, trim, cal_half);
+    in_reach = 2 * offset > -65 * step && 2 * offset <= 63 * step;
+    if (in_reach)
+      check(2 * residual >= -step && 2 * residual <= step, RESIDUAL,
+            $sformatf("offset %0d uV step %0d uV: residual %0d uV", offset, step, residual));
+    else
+      check(trim === (offset > 0 ? 6'd63 : 6'd0), CODE,
+            $sformatf("offset %0d uV beyond reach: code %0d", offset, trim));
+
+    change_range(case_count);
+    case_count++;
+  endtask
+
+  // listed cases
+  int case_offset [0:MAX_CASES-1];
+  int case_step   [0:MAX_CASES-1];
+  int case_code   [0:MAX_CASES-1];
+  int listed = 0;
+
+  task automatic read_cases(input string path);
+    int fd, offset, step, code, fields;
+    string line, word, rest;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open case list %s", path);
+    while ($fgets(line, fd) > 0) begin
+      if ($sscanf(line, "%s", word) < 1 || word.substr(0, 0) == "#") continue;
+      fields = $sscanf(line, "%d %d %d %s", offset, step, code, rest);
+      if (fields != 3 || step <= 0 || step % 2 != 0 || code < 0 || code > 63 ||
+          listed == MAX_CASES)
+        $fatal(1, "garbled case line in %s: %s", path, line);
+      case_offset[listed] = offset;
+      case_step[listed] = step;
+      case_code[listed] = code;
+      listed++;
+    end
+    $fclose(fd);
+    if (listed == 0) $fatal(1, "no cases in %s", path);
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("cases=%s", path)) $fatal(1, "no +cases= given");
+    read_cases(path);
+
+    rst_n = 1'b0;
+    range = 3'd7;
+    offset_uv = 0;
+    step_uv = 500;
+    repeat (2) @(posedge clk);
+
+    // listed offsets with their codes
+    for (int i = 0; i < listed; i++) calibrate(case_offset[i], case_step[i], case_code[i]);
+
+    // quarter-step sweep past both ends of the reach
+    for (int i = 0; i < 2; i++) begin
+      int step;
+      step = i == 0 ? 500 : 460;
+      for (int k = -136; k <= 132; k++) begin
+        if (k % 25 == 0) interrupted_calibration();
+        calibrate(k * step / 4, step, -1);
+      end
+    end
+
+    // random offsets and steps
+    for (int i = 0; i < 100; i++)
+      calibrate(random_below(36001) - 18000, 2 * (200 + random_below(81)), -1);
+
+    $display("%0d calibrations", case_count);
+    for (int kind = 0; kind < KINDS; kind++)
+      $display("kind %s failed %0d of %0d", kind_name(kind_t'(kind)), failed[kind], checks[kind]);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,82 @@
+#!/usr/bin/env bash
+# Each check of the logic bench must catch a slip in a copy of the RTL
+set -uo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+work=$root/build/rtl/bench_test
+rm -rf "$work"
+mkdir -p "$work"
+misses=0
+
+# run the bench on a copy of rtl/ edited by sed
+run_copy() {
+  local name=$1; shift
+  mkdir -p "$work/$name"
+  cp "$root/rtl/tia_ctrl_cosim.sv" "$work/$name/"
+  sed "$@" "$root/rtl/tia_ctrl.sv" > "$work/$name/tia_ctrl.sv"
+  if cmp -s "$root/rtl/tia_ctrl.sv" "$work/$name/tia_ctrl.sv"; then
+    echo "$name: edit did not apply"
+    return 1
+  fi
+  TIA_CTRL_RTL=$work/$name TIA_CTRL_OUT=$work/$name bash "$root/scripts/logic_bench.sh" \
+    > "$work/$name/figures.txt" 2> "$work/$name/stderr.txt"
+}
+
+# expect a kind of check (or the reset test) to fail on a copy
+expect() {
+  local name=$1 pattern=$2; shift 2
+  if run_copy "$name" "$@" && grep -qE "$pattern" "$work/$name/figures.txt" "$work/$name/tb_tia_ctrl.log"; then
+    echo "caught: $name"
+  else
+    echo "missed: $name"
+    misses=$((misses + 1))
+  fi
+}
+
+caught_by() { echo "^kind $1 failed [1-9]"; }
+
+expect comparator_inverted "$(caught_by code)" \
+  -e 's/trim\[3.d5 - decision\] <= cmp;/trim[3'"'"'d5 - decision] <= !cmp;/'
+expect compare_in_follower_clock "$(caught_by code)" \
+  -e 's/else if (step\[0\] && step <= LAST_COMPARE)/else if (!step[0] \&\& step < LAST_COMPARE)/'
+expect half_step_never_on "$(caught_by residual)" \
+  -e 's/cal_half <= step_next < FINAL_FOLLOWER;/cal_half <= 1'"'"'b0;/'
+expect half_step_left_on "$(caught_by residual)" \
+  -e 's/cal_half <= step_next < FINAL_FOLLOWER;/cal_half <= 1'"'"'b1;/'
+expect cal_done_late "$(caught_by cal_done_timing)" \
+  -e 's/DONE           = 4.d14;/DONE           = 4'"'"'d15;/'
+expect break_before_make "$(caught_by make_before_break)" \
+  -e 's/assign sense_next = .*/assign sense_next = 8'"'"'d1 << (cal_done ? range_sync : selected);/'
+expect range_followed_in_calibration "$(caught_by range_ignored)" \
+  -e 's/if (cal_done) selected <= range_sync;/selected <= range_sync;/'
+expect sense_from_pins "$(caught_by edge_aligned)" \
+  -e '/sense_sel <= /d' \
+  -e 's/^endmodule/  assign sense_sel = cal_done ? 8'"'"'d1 << range : 8'"'"'h80;\nendmodule/'
+expect trim_kept_over_reset "$(caught_by reset_state)" \
+  -e 's/if (!reset_sync_n) trim <= 6.b100000;/if (!reset_sync_n) trim <= trim;/'
+expect force_not_reset '^reset_unknowns = [1-9]' \
+  -e 's/force_sel <= 8.h00;/force_sel <= force_sel;/'
+
+# the bench must stop on a missing or garbled case list
+for list in missing garbled; do
+  cases=$work/$list.txt
+  [ "$list" = garbled ] && sed 's/^12000 500 56$/12000 5OO 56/' "$root/tests/cases/tia_ctrl_offsets.txt" > "$cases"
+  if TIA_CTRL_CASES=$cases TIA_CTRL_OUT=$work/$list bash "$root/scripts/logic_bench.sh" > /dev/null 2>&1; then
+    echo "missed: $list case list"
+    misses=$((misses + 1))
+  else
+    echo "caught: $list case list"
+  fi
+done
+
+# and pass on the product
+figures=$(TIA_CTRL_OUT=$work/product bash "$root/scripts/logic_bench.sh")
+if [ "$figures" = $'failures = 0\nreset_unknowns = 0' ]; then
+  echo "clean: product"
+else
+  echo "not clean: product"
+  misses=$((misses + 1))
+fi
+
+echo "misses = $misses"
+[ "$misses" = 0 ]
