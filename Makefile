@@ -28,7 +28,10 @@ typical: $(VVP)
 sim: $(VVP)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/sim-$(BENCH)-$(CORNER)
 
+# The project's own tests first, then the sign-off
 test: $(VVP)
+	python3 -m pytest -q model
+	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
 
 # Sign-off of every configuration; OPEN passes (every miss is on signoff/pending), FAIL and ERROR do not.

@@ -6,14 +6,17 @@
 XMR ref1 VBP VDDA VDDA sg13_hv_pmos w=2u l=2u
 XMRC nref VBPC ref1 VDDA sg13_hv_pmos w=2u l=1u
 
-* NMOS turn-around, halves the reference for the unit bank
+* NMOS turn-around, 1:1
 XNA nref nref VSS VSS sg13_hv_nmos w=4u l=8u
-XNB bank nref VSS VSS sg13_hv_nmos w=2u l=8u
+XNB bank nref VSS VSS sg13_hv_nmos w=4u l=8u
 
-* unit bank, 34 units in parallel set the unit current near 14.7 nA
-XPB bank bank VDDA VDDA sg13_hv_pmos w=40.8u l=48u ng=34
+* Bank diode, 146 units in parallel set the unit current near 6.85 nA, since the
+* degenerated pair refers each unit through about twice the resistance of a plain
+* pair. It takes the full 1 uA because its current must slew the unit gates after
+* power-up, and with less the bank node is still settling at the first decision.
+XPB bank bank VDDA VDDA sg13_hv_pmos w=175.2u l=48u ng=146
 
-* binary sources, 1.2u/48u units keep sigma(I) near 0.55 % at 15 nA
+* binary sources, 1.2u/48u units in weak inversion keep sigma(I) near 0.55 %
 XU5 u5 bank VDDA VDDA sg13_hv_pmos w=38.4u l=48u ng=32
 XU4 u4 bank VDDA VDDA sg13_hv_pmos w=19.2u l=48u ng=16
 XU3 u3 bank VDDA VDDA sg13_hv_pmos w=9.6u l=48u ng=8

@@ -1,0 +1,90 @@
+Design review findings
+======================
+
+The plan of the macro was reviewed before any circuit existed, and again later by reading the plan
+and the specification. Each finding below names the case that fails, how serious it is, what was
+built against it, and the bench or run that covers it. Findings D1 to D10 come from the first
+review; R2-1 comes from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - The open-loop op-amp starts a decision from a rail. Its wide second stage moves OUT by a few
+       mV/us for 0.1 mV of input, so a 4 us compare clock resolves less than 0.5 mV, and a switched
+       Miller capacitor would leave a plate floating.
+     - Blocks the residual row
+     - The Miller capacitor is never switched. Each SAR trial is a follower clock (calsw's follower
+       switch ties OUT to in-, OUT settles to VREF + Vos) and then a compare clock (in- tied to VREF,
+       open loop), sampled at its end (rtl/tia_ctrl.sv).
+     - cal at every corner and residual_mismatch; fault follower_phase
+   * - D2
+     - With GBW falling at 85 C and a slow force gate in series with Cf, the phase margin falls to
+       44 to 51 degrees at the fast corner.
+     - Blocks phase_margin
+     - Cf from 44 pF on 10 kOhm down to 4.6 pF on 1 MOhm (fbarray), a 90 uA second stage, and force
+       gates whose Ron stays under 0.8 of 1% of Rf at every corner (rangesel).
+     - loop at every corner, every range, zero and full-scale current
+   * - D3
+     - After the last decision OUT sits at a rail, so closing the 1 MOhm force gate charges Cf by over
+       a volt and the loop has not settled 100 us after reset release.
+     - Blocks the residual row at fast
+     - The last calibration clock is a follower clock with the final code, so OUT sits at VREF when the
+       force gate closes. The loop always closes on 1 MOhm, because the range register resets to 111
+       and RANGE is ignored until CAL_DONE.
+     - cal at every corner, which reads the residual 100 us after release on 1 MOhm
+   * - D4
+     - A comparator that trips at a logic threshold instead of VREF leaves (VREF - Vtrip)/A of trim
+       error.
+     - Risks the residual and model rows
+     - lsdown is an hv NMOS pair comparing OUT with VREF, powered only while CMP_EN is high, with an
+       inverter on VDDD behind it. Its own offset (1.7 mV sigma) divides by the op-amp's gain over the
+       compare clock.
+     - cal at fast; the model bench (not built yet)
+   * - D5
+     - A whole-step calibration element leaves the search between 0 and +1 step.
+     - Risks the residual row
+     - The steering DAC moves two units a code, and its calibration element is one unit on D1, on only
+       during the decisions, which centres the result within half a step.
+     - logic bench (behavioural DAC residual within half a step) and cal
+   * - D6
+     - At fast, 0.1 uA on 1 MOhm reads only 65.5 mV, so the residual and 100 pA of leakage break the 1%
+       reading.
+     - Risks main_corners
+     - Every switch on IIN and in- is NMOS only (calsw), and so are the range gates (rangesel), which
+       removes the PMOS junction and GIDL leakage. The read bench prints the off-gate leakage.
+     - read at fast (main_corners); the model bench (not built yet)
+   * - D7
+     - The trim step grows with temperature, so a reach of 12 mV at -20 C forces a step near 0.55 mV
+       at 85 C and leaves no room for DAC mismatch.
+     - Risks residual_mismatch and trim reach
+     - trim_range is a row at every corner. DAC units are 1.2/48 um PMOS for about 0.6% sigma.
+     - trim at every corner, residual_mismatch
+   * - D8
+     - A 40/2 um input pair gives 16 to 25 pA of 1/f noise on 1 MOhm against the 10 pA stretch row.
+     - Minor (stretch row)
+     - Input pair of 100/4 um each, five times the gate area.
+     - noise at every corner (printed, stretch)
+   * - D9
+     - A range change kicks the sensor node by up to 130 mV with make-before-break.
+     - Minor
+     - The read bench prints the IIN excursion (kick_mv) of every step, and the README states it.
+     - read
+   * - D10
+     - Above full scale the loop clips and IIN leaves VREF.
+     - Minor
+     - Not yet characterised: the clip current per corner is on the pending list.
+     - read at slow (not yet)
+   * - R2-1
+     - A part calibrated at -20 C and warmed to 85 C without a reset sees its trim correction grow with
+       the step (x1.28 on the first cut), so 3 mV of correction leaves 0.85 mV of new offset, which
+       breaks the 1% reading at 0.1 uA on 1 MOhm.
+     - Risks main_corners after a temperature change
+     - See the drift bench; the fix and its figure are given in the README.
+     - drift at every corner
