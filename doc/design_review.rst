@@ -86,5 +86,10 @@ review; R2-1 comes from the second.
        the step (x1.28 on the first cut), so 3 mV of correction leaves 0.85 mV of new offset, which
        breaks the 1% reading at 0.1 uA on 1 MOhm.
      - Risks main_corners after a temperature change
-     - See the drift bench; the fix and its figure are given in the README.
-     - drift at every corner
+     - The input pair is degenerated with 11 kOhm rhigh source resistors, so the correction is the
+       DAC current times 1/gm + Rs. The first term rises with temperature and the second falls, and
+       at this value they cancel. The DAC unit fell to 6.85 nA and the Miller capacitor to 2.0 pF to
+       keep the step and the GBW. The project's row trim_drift holds the offset left on a 3 mV
+       correction to 0.15 mV, which is what the 1% reading at fast leaves once the residual budget
+       of 0.45 mV and the leakage are taken.
+     - drift at every corner (row trim_drift)
