@@ -21,8 +21,9 @@ $(VVP): $(RTL)
 
 # Calibration from power-up and a read on every range, at the typical corner
 typical: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) cal read --corner tt -j $(JOBS) --out build/typical
+	$(SIGNOFF) sim $(CONFIG) cal read --corner tt --samples 0 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
+	@grep -h "^reading:" build/typical/spec/read/tt/run.log
 
 # One bench at one corner while designing: make sim BENCH=loop CORNER=fast
 sim: $(VVP)

@@ -13,7 +13,7 @@ isens 0 iin dc 0
 
 .control
 save v(iin) v(vref) v(vout) v(cal_done) i(vdda) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 121u
+tran 100n 121u
 meas tran tdone when v(cal_done)=0.6 rise=1
 let vdiff = v(iin) - v(vref)
 meas tran vres avg vdiff from=119u to=120u

@@ -42,7 +42,7 @@ vlx7 lx7 0 dc {vdd/2}
 .control
 save v(iin) v(vref) v(vout) v(cal_done) i(vrx0) i(vrx1) i(vrx2) i(vrx3) i(vrx4) i(vrx5) i(vrx6) i(vrx7)
 + i(vlx0) i(vlx1) i(vlx2) i(vlx3) i(vlx4) i(vlx5) i(vlx6) i(vlx7)
-tran 20n 920u
+tran 100n 920u
 
 let rk = vector(8)
 let k = 0
@@ -79,8 +79,8 @@ while m < 16
   let r = ranges[m]
   let error_pct = (drop/(amps[m]*rk[r]) - 1)*100
   let kick_mv = swing*1000
-  echo "segment $&m range $&r"
-  print error_pct kick_mv
+  let current_ua = amps[m]*1e6
+  echo "reading: range $&r current_ua $&current_ua error_pct $&error_pct kick_mv $&kick_mv"
   if abs(error_pct) > worst_pct
     let worst_pct = abs(error_pct)
   end
