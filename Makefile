@@ -31,6 +31,8 @@ sim: $(VVP)
 
 # The project's own tests first, then the sign-off
 test: $(VVP)
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep .
 	python3 -m pytest -q model
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff

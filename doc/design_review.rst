@@ -23,7 +23,7 @@ review; R2-1 comes from the second.
      - The Miller capacitor is never switched. Each SAR trial is a follower clock (calsw's follower
        switch ties OUT to in-, OUT settles to VREF + Vos) and then a compare clock (in- tied to VREF,
        open loop), sampled at its end (rtl/tia_ctrl.sv).
-     - cal at every corner and residual_mismatch; fault follower_phase
+     - cal at every corner and residual_mismatch; fault follower_phase, which the model bench catches
    * - D2
      - With GBW falling at 85 C and a slow force gate in series with Cf, the phase margin falls to
        44 to 51 degrees at the fast corner.
@@ -46,7 +46,7 @@ review; R2-1 comes from the second.
      - lsdown is an hv NMOS pair comparing OUT with VREF, powered only while CMP_EN is high, with an
        inverter on VDDD behind it. Its own offset (1.7 mV sigma) divides by the op-amp's gain over the
        compare clock.
-     - cal at fast; the model bench (not built yet)
+     - cal at fast; the model bench at every corner
    * - D5
      - A whole-step calibration element leaves the search between 0 and +1 step.
      - Risks the residual row
@@ -59,7 +59,7 @@ review; R2-1 comes from the second.
      - Risks main_corners
      - Every switch on IIN and in- is NMOS only (calsw), and so are the range gates (rangesel), which
        removes the PMOS junction and GIDL leakage. The read bench prints the off-gate leakage.
-     - read at fast (main_corners); the model bench (not built yet)
+     - read at fast (main_corners); the model bench at fast
    * - D7
      - The trim step grows with temperature, so a reach of 12 mV at -20 C forces a step near 0.55 mV
        at 85 C and leaves no room for DAC mismatch.
