@@ -72,7 +72,7 @@ CAL_DONE, after every reset.
 Run times of the benches in that run, each run on one core while eight ran at once: cal 97 s a run
 (150 s at most), read 5 minutes (6.3 at most), loop 2.8 minutes, model 3.8 minutes, trim 39 s,
 drift 40 s, noise 10 s, offset 7 s a sample, ratio under 1 s a sample, logic 3 s, flow 73 s. The
-plan's targets were 2 minutes for cal and loop, 8 for read and model, 20 s a sample for offset and
+targets set for them were 2 minutes for cal and loop, 8 for read and model, 20 s a sample for offset and
 ratio, 1 minute for trim and logic and 10 for the flow.
 
 Open items, every one printed by CI, are in signoff/pending: the core's layout and its extracted
