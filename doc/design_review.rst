@@ -4,7 +4,9 @@ Design review findings
 The plan of the macro was reviewed before any circuit existed, and again later by reading the plan
 and the specification. Each finding below names the case that fails, how serious it is, what was
 built against it, and the bench or run that covers it. Findings D1 to D10 come from the first
-review; R2-1 comes from the second.
+review; R2-1 comes from the second. The failing cases quote the reviews' own figures. Figures in
+the fixes come from the runs named beside them; block runs outside CI are scratch decks of one
+block with ideal drives, which are not committed.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +31,8 @@ review; R2-1 comes from the second.
        44 to 51 degrees at the fast corner.
      - Blocks phase_margin
      - Cf from 44 pF on 10 kOhm down to 4.6 pF on 1 MOhm (fbarray), a 90 uA second stage, and force
-       gates whose Ron stays under 0.8 of 1% of Rf at every corner (rangesel).
+       gates whose Ron stays under 0.8 of 1% of Rf at every corner and at the crossings (rangesel,
+       block runs outside CI).
      - loop at every corner, every range, zero and full-scale current
    * - D3
      - After the last decision OUT sits at a rail, so closing the 1 MOhm force gate charges Cf by over
@@ -44,7 +47,7 @@ review; R2-1 comes from the second.
        error.
      - Risks the residual and model rows
      - lsdown is an hv NMOS pair comparing OUT with VREF, powered only while CMP_EN is high, with an
-       inverter on VDDD behind it. Its own offset (1.7 mV sigma) divides by the op-amp's gain over the
+       inverter on VDDD behind it. Its own offset (1.7 mV sigma in a 30-sample block run outside CI) divides by the op-amp's gain over the
        compare clock.
      - cal at fast; the model bench at every corner
    * - D5
@@ -64,7 +67,8 @@ review; R2-1 comes from the second.
      - The trim step grows with temperature, so a reach of 12 mV at -20 C forces a step near 0.55 mV
        at 85 C and leaves no room for DAC mismatch.
      - Risks residual_mismatch and trim reach
-     - trim_range is a row at every corner. DAC units are 1.2/48 um PMOS for about 0.6% sigma.
+     - trim_range is a row at every corner. DAC units are 1.2/48 um PMOS, sized for 0.6% sigma (0.57% a unit in a 30-sample block run
+       outside CI).
      - trim at every corner, residual_mismatch
    * - D8
      - A 40/2 um input pair gives 16 to 25 pA of 1/f noise on 1 MOhm against the 10 pA stretch row.
@@ -83,13 +87,15 @@ review; R2-1 comes from the second.
      - read at slow (not yet)
    * - R2-1
      - A part calibrated at -20 C and warmed to 85 C without a reset sees its trim correction grow with
-       the step (x1.28 on the first cut), so 3 mV of correction leaves 0.85 mV of new offset, which
+       the step (x1.28 with the first-cut circuits of commit acefcdf in the drift bench at tt), so 3 mV of
+       correction leaves 0.85 mV of new offset, which
        breaks the 1% reading at 0.1 uA on 1 MOhm.
      - Risks main_corners after a temperature change
      - The input pair is degenerated with 11 kOhm rhigh source resistors, so the correction is the
        DAC current times 1/gm + Rs. The first term rises with temperature and the second falls, and
        at this value they cancel. The DAC unit fell to 6.85 nA and the Miller capacitor to 2.0 pF to
-       keep the step and the GBW. The project's row trim_drift holds the offset left on a 3 mV
+       keep the step and the GBW. In the CI run of commit d3d3b43 the drift bench leaves 0.002, 0.072 and
+       0.096 mV at tt, slow and fast. The project's row trim_drift holds the offset left on a 3 mV
        correction to 0.15 mV, which is what the 1% reading at fast leaves once the residual budget
        of 0.45 mV and the leakage are taken.
      - drift at every corner (row trim_drift)

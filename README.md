@@ -77,7 +77,8 @@ ratio, 1 minute for trim and logic and 10 for the flow.
 
 Open items, every one printed by CI, are in signoff/pending: the core's layout and its extracted
 runs, the layout fault, the noise stretch row at fast, the model's yield sigmas, the clip current,
-the crossings, the gain calibration and the datasheet.
+the crossings, the logic flow's single RC extraction, the gain calibration and the
+datasheet.
 
 ## Commands
 
