@@ -32,7 +32,7 @@ sim: $(VVP)
 # The project's own tests first, then the sign-off
 test: $(VVP)
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep .
+	@grep -v '^#' signoff/pending | grep . || echo none
 	python3 -m pytest -q model
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
