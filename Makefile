@@ -1,6 +1,7 @@
 # Auto-ranging TIA macro: cosimulation build, typical run, tests and sign-off
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/tia.toml
 JOBS ?= $(shell nproc)
 CORNER ?= tt
@@ -8,8 +9,9 @@ BENCH ?= cal
 
 RTL := rtl/tia_ctrl_cosim.sv rtl/tia_ctrl.sv
 VVP := build/rtl/tia_ctrl.vvp
+GDS := build/gds/core.gds
 
-.PHONY: all rtl typical sim test signoff clean
+.PHONY: all rtl layout typical sim crossings test signoff clean
 
 all: typical
 
@@ -18,6 +20,11 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# The drawn core, from the kit's PCells
+layout:
+	@mkdir -p $(dir $(GDS))
+	$(PYTHON_EXE) layout/core.py $(GDS)
 
 # Calibration from power-up and a read on every range, at the typical corner
 typical: $(VVP)
@@ -29,6 +36,10 @@ typical: $(VVP)
 sim: $(VVP)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/sim-$(BENCH)-$(CORNER)
 
+# cal, read, loop and trim once at each crossing of the corners, into doc/crossings.md
+crossings: $(VVP) layout
+	python3 scripts/crossings.py -j $(JOBS)
+
 # The project's own tests first, then the sign-off
 test: $(VVP)
 	@echo "Open items (signoff/pending):"
@@ -38,7 +49,7 @@ test: $(VVP)
 	$(MAKE) signoff
 
 # Sign-off of every configuration; OPEN passes (every miss is on signoff/pending), FAIL and ERROR do not.
-signoff: $(VVP)
+signoff: $(VVP) layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \

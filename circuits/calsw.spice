@@ -1,12 +1,12 @@
 * Calibration switches around the op-amp inputs
 
-.subckt calsw VDDA VSS IIN INN INP VREF OUT ISO ISO_B PARK PARK_B TIE TIE_B FOL FOL_B
+.subckt calsw VDDA VSS IIN INN INP VREF OUT ISO PARK TIE FOL FOL_B
 
 * Every gate that touches IIN or INN is NMOS only. An off PMOS there leaks by
 * GIDL from its well into the node, and an on PMOS leaks through its well
 * junction (7 pA and 3 pA at ff, 85 C with complementary gates). VREF is at
-* VDDA/2, so the NMOS alone still conducts well when on. ISO_B, PARK_B and
-* TIE_B are unused for that reason.
+* VDDA/2, so the NMOS alone still conducts well when on, and these switches
+* take no complementary control.
 
 * isolation, IIN to the inverting input, wide enough to keep its pole above 50 MHz
 XISON IIN ISO INN VSS sg13_hv_nmos w=4u l=0.5u

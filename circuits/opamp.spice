@@ -1,8 +1,6 @@
 * Two-stage Miller op-amp with PMOS input pair
 
-.subckt opamp VDDA VSS INP INN OUT D1 D2 VBP VBPC VBN VBNC
-
-* VBN and VBNC are not used inside, the ports keep the bias bus uniform
+.subckt opamp VDDA VSS INP INN OUT D1 D2 VBP VBPC
 
 * tail, two bias units (10 uA)
 XM5 tail1 VBP VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2

@@ -8,8 +8,8 @@
 
 * bias and op-amp core
 xbias VDDA VSS IBIAS vbp vbpc vbn vbnc bias
-xcore VDDA VSS IIN VREF OUTC vbp vbpc vbn vbnc t5 t4 t3 t2 t1 t0 t5_b t4_b t3_b t2_b t1_b t0_b
-+ calh calh_b isoh isoh_b parkh parkh_b tieh tieh_b folh folh_b core
+xcore VDDA VSS IIN VREF OUTC vbp vbpc t5 t4 t3 t2 t1 t0 t5_b t4_b t3_b t2_b t1_b t0_b
++ calh calh_b isoh parkh tieh folh folh_b core
 
 * feedback resistors and range gates
 xfb IIN re0 re1 re2 re3 re4 re5 re6 re7 VSS fbarray
@@ -104,11 +104,8 @@ xwvbnc vbnc VSS cparasitic c=20f
 xwcmp cmp_a VSS cparasitic c=10f
 * Each shifter output runs about 50 um to its gate.
 xwiso isoh VSS cparasitic c=10f
-xwisob isoh_b VSS cparasitic c=10f
 xwpark parkh VSS cparasitic c=10f
-xwparkb parkh_b VSS cparasitic c=10f
 xwtie tieh VSS cparasitic c=10f
-xwtieb tieh_b VSS cparasitic c=10f
 xwfol folh VSS cparasitic c=10f
 xwfolb folh_b VSS cparasitic c=10f
 xwcalh calh VSS cparasitic c=10f

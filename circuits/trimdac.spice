@@ -10,11 +10,11 @@ XMRC nref VBPC ref1 VDDA sg13_hv_pmos w=2u l=1u
 XNA nref nref VSS VSS sg13_hv_nmos w=4u l=8u
 XNB bank nref VSS VSS sg13_hv_nmos w=4u l=8u
 
-* Bank diode, 146 units in parallel set the unit current near 6.85 nA, since the
+* Bank diode, 132 units in parallel set the unit current near 7.6 nA, since the
 * degenerated pair refers each unit through about twice the resistance of a plain
 * pair. It takes the full 1 uA because its current must slew the unit gates after
 * power-up, and with less the bank node is still settling at the first decision.
-XPB bank bank VDDA VDDA sg13_hv_pmos w=175.2u l=48u ng=146
+XPB bank bank VDDA VDDA sg13_hv_pmos w=158.4u l=48u ng=132
 
 * binary sources, 1.2u/48u units in weak inversion keep sigma(I) near 0.55 %
 XU5 u5 bank VDDA VDDA sg13_hv_pmos w=38.4u l=48u ng=32

@@ -17,7 +17,7 @@ from spice_output import read_figures, read_series  # noqa: E402
 
 ROOT = Path.cwd()
 CORE_PINS = ("t5 t4 t3 t2 t1 t0 t5_b t4_b t3_b t2_b t1_b t0_b "
-             "calh calh_b iso iso_b park park_b tie tie_b fol fol_b")
+             "calh calh_b iso park tie fol fol_b")
 TRIM_PINS = set(CORE_PINS.split()[:14])
 LEAKAGE_DROPS = [0.02, 0.1, 0.2, 0.4, 0.7, 1.0, 1.4]
 FULL_DROP = 1.0
@@ -69,14 +69,12 @@ def run_deck(folder, name, text):
 
 def levels(vdd, code, calh, iso, park, tie, fol):
     """Complementary VDDA-level controls of the core, as the shifters give them."""
-    bits = [(code >> k) & 1 for k in range(5, -1, -1)] + [calh, iso, park, tie, fol]
-    true = [vdd * b for b in bits]
-    false = [vdd * (1 - b) for b in bits]
-    t, tb = true[:6], false[:6]
-    rest = []
-    for value, complement in zip(true[6:], false[6:]):
-        rest += [value, complement]
-    return t + tb + rest
+    bits = [(code >> k) & 1 for k in range(5, -1, -1)]
+    trim = [vdd * b for b in bits] + [vdd * (1 - b) for b in bits]
+
+    # the switches on IIN and in- are NMOS only and take no complement
+    modes = [calh, 1 - calh, iso, park, tie, fol, 1 - fol]
+    return trim + [vdd * b for b in modes]
 
 
 def control_sources(vdd, code, calh, iso, park, tie, fol):
@@ -106,7 +104,7 @@ xbias vdda 0 ibias vbp vbpc vbn vbnc bias
 def trim_deck(env, vdd):
     text = preamble(env, "Follower offset of the core at every trim code, half-step element off and on")
     text += BIAS
-    text += "xcore vdda 0 iin vref out vbp vbpc vbn vbnc " + CORE_PINS + " core\n"
+    text += "xcore vdda 0 iin vref out vbp vbpc " + CORE_PINS + " core\n"
     text += "cload out 0 0.2p\n"
     text += control_sources(vdd, 32, 0, iso=0, park=1, tie=0, fol=1)
     text += ".control\n"
@@ -134,7 +132,7 @@ def compare_deck(env, vdd, vddd, codes):
     text += "ccmp cmp 0 5f\n"
 
     # follower 8 us from the operating point, then one compare clock of 4 us
-    text += "xcore vdda 0 iin vref out vbp vbpc vbn vbnc " + CORE_PINS + " core\n"
+    text += "xcore vdda 0 iin vref out vbp vbpc " + CORE_PINS + " core\n"
     text += "cload out 0 0.2p\n"
     sources = control_sources(vdd, codes[0], 1, iso=0, park=1, tie=0, fol=1).splitlines()
     for line in sources:
@@ -175,7 +173,7 @@ def loop_deck(env, vdd):
     text += BIAS
     text += "isens 0 iin dc 0 ac 1\n"
     text += "ciin iin 0 100p\n"
-    text += "xcore vdda 0 iin vref out vbp vbpc vbn vbnc " + CORE_PINS + " core\n"
+    text += "xcore vdda 0 iin vref out vbp vbpc " + CORE_PINS + " core\n"
     text += control_sources(vdd, 32, 0, iso=1, park=0, tie=0, fol=0)
     text += "xfb iin re0 re1 re2 re3 re4 re5 re6 re7 0 fbarray\n"
     force = " ".join(f"f{k}" for k in range(8)) + " " + " ".join(f"f{k}_b" for k in range(8))

@@ -87,8 +87,9 @@ def test_control_levels_are_complementary_and_msb_first():
     values = dict(zip(run_model.CORE_PINS.split(),
                       run_model.levels(vdd, 0b100101, calh=1, iso=0, park=1, tie=0, fol=1)))
     assert [values[f"t{k}"] for k in range(5, -1, -1)] == [vdd, 0, 0, vdd, 0, vdd]
-    for pin in ("t5", "t4", "t3", "t2", "t1", "t0", "calh", "iso", "park", "tie", "fol"):
+    for pin in ("t5", "t4", "t3", "t2", "t1", "t0", "calh", "fol"):
         assert values[pin] + values[pin + "_b"] == pytest.approx(vdd)
+    assert not {"iso_b", "park_b", "tie_b"} & set(values)
     assert values["calh"] == vdd and values["park"] == vdd and values["fol"] == vdd
     assert values["iso"] == 0 and values["tie"] == 0
 
