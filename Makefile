@@ -44,7 +44,7 @@ crossings: $(VVP) layout
 test: $(VVP)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . || echo none
-	python3 -m pytest -q model
+	python3 -m pytest -q model tests/layout
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
 
