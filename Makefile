@@ -11,7 +11,7 @@ RTL := rtl/tia_ctrl_cosim.sv rtl/tia_ctrl.sv
 VVP := build/rtl/tia_ctrl.vvp
 GDS := build/gds/core.gds
 
-.PHONY: all rtl layout typical sim crossings test signoff clean
+.PHONY: all rtl layout plots typical sim crossings test signoff clean
 
 all: typical
 
@@ -26,14 +26,18 @@ layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON_EXE) layout/core.py $(GDS)
 
+# Committed pictures, each named with its generator in doc/plots.md
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+
 # Calibration from power-up and a read on every range, at the typical corner
-typical: $(VVP)
+typical: $(VVP) layout
 	$(SIGNOFF) sim $(CONFIG) cal read --corner tt --samples 0 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 	@grep -h "^reading:" build/typical/spec/read/tt/run.log
 
 # One bench at one corner while designing: make sim BENCH=loop CORNER=fast
-sim: $(VVP)
+sim: $(VVP) layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/sim-$(BENCH)-$(CORNER)
 
 # cal, read, loop and trim once at each crossing of the corners, into doc/crossings.md
