@@ -48,7 +48,7 @@ crossings: $(VVP) layout
 test: $(VVP)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . || echo none
-	python3 -m pytest -q model tests/layout
+	python3 -m pytest -q model tests/layout tests/loop
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
 

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Loop bench: closed-loop phase margin on every range, at zero and at full-scale sensor current.
+
+An op from zero at full scale lands on a point with the op-amp out of its loop, or on none
+(doc/failures/loop-false-operating-point.md), so each case takes the loop's own point:
+  1. path.sp: on each range, the op at zero current (IIN, OUT and the control nodes guessed on VREF and
+     their logic levels, benches/guess.inc), then a DC sweep of the sensor current from zero to full scale, each
+     step starting from the last. Both ends' node voltages go to nodes-RANGE-END.txt (wrnodev).
+  2. case-RANGE-END.sp: the same circuit with every node set to those voltages (.nodeset), its op
+     written to operating.txt, and the loop gain of the Tian probe to loop-RANGE-END.txt.
+benches/loop_margin.py then judges each case: an operating point with IIN off VREF or little DC
+loop gain prints a failing margin, as does any missing or garbled file.
+
+Full scale is 1 V over the range's nominal resistance. Run by signoff as a command bench, with
+$SIGNOFF_HEADER (models, corner, vdd and vddd), $SIGNOFF_NETLIST (the cells, the core extracted)
+and $SIGNOFF_DIR (the run folder) set.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop_margin  # noqa: E402
+
+NOMINAL_OHM = [10e3, 50e3, 100e3, 200e3, 400e3, 600e3, 800e3, 1e6]
+SWEEP_STEPS = 20
+FAILURES = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|op failed|could not be simulated"
+                      r"|DC solution failed|no such vector", re.MULTILINE | re.IGNORECASE)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("loop: not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def top_netlist():
+    """tia_open and tia, less their includes: the cells come from the sign-off netlist."""
+    lines = (ROOT / "circuits" / "tia.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
+
+
+def circuit(env, title, rng, isig, extra):
+    """The macro in its fixture: supplies and reference (pins.inc, ramp off), static controls
+    (static.inc), the sensor current and the probe (loop.inc), then the given node sets."""
+    return (f"{title}\n"
+            f".include {env['SIGNOFF_HEADER']}\n"
+            f".include {env['SIGNOFF_NETLIST']}\n"
+            + top_netlist() +
+            f".include {ROOT}/benches/pins.inc\n"
+            f".include {ROOT}/benches/static.inc\n"
+            f".param code=32 rng={rng} isig={isig:.6e} ramp=0\n"
+            f".include {ROOT}/benches/loop.inc\n"
+            f"{extra}\n")
+
+
+def run_deck(folder, name, text):
+    """Run one deck in batch mode; any failed analysis stops the bench with a non-zero exit."""
+    deck, log, errors = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err"
+    deck.write_text(text)
+    with open(log, "w") as out, open(errors, "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    output = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    if result.returncode != 0 or FAILURES.search(output):
+        found = FAILURES.search(output)
+        raise SystemExit(f"loop: ngspice failed on {deck} (exit {result.returncode}"
+                         + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log}")
+    return output
+
+
+def path_deck(env):
+    """Op at zero current and a DC sweep to full scale on every range, writing both ends' nodes."""
+    lines = [".control"]
+    for rng, ohm in enumerate(NOMINAL_OHM):
+        full = 1.0 / ohm
+        lines += [f"alterparam rng = {rng}", "reset",
+                  "op", f"wrnodev nodes-{rng}-0.txt",
+                  f"dc isens 0 {full:.6e} {full / SWEEP_STEPS:.6e}", f"wrnodev nodes-{rng}-1.txt",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    guess = (f".include {ROOT}/benches/guess.inc\n"
+             ".nodeset v(iin)={vdd/2} v(outc)={vdd/2} v(outl)={vdd/2} v(vout)={vdd/2}\n" + "\n".join(lines))
+    return circuit(env, "* loop bench: the path from zero to full scale on every range", 0, 0.0, guess)
+
+
+def node_sets(path):
+    """The .ic lines that wrnodev wrote, as node sets for every node."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith(".ic v(")]
+    if not lines:
+        raise SystemExit(f"loop: {path} holds no node voltages")
+    return "\n".join(".nodeset" + line[3:] for line in lines)
+
+
+def case_deck(env, folder, rng, end):
+    current = end / NOMINAL_OHM[rng]
+    control = f"""
+.control
+op
+let offset_mv = (v(iin) - v(vref))*1000
+let out_v = v(outl)
+echo "{rng} {end} {current:.6e} $&offset_mv $&out_v" >> operating.txt
+ac dec 20 1 100meg
+set first = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1 100meg
+set second = $curplot
+let vx1 = {{$first}}.v(outc)
+let ix1 = {{$first}}.i(vprobe)
+let vx2 = {{$second}}.v(outc)
+let ix2 = {{$second}}.i(vprobe)
+let denom = 2*(ix1*vx2 - vx1*ix2) + vx1 + ix2
+let loopgain = -1/(1 - 1/denom)
+set wr_singlescale
+wrdata loop-{rng}-{end}.txt loopgain
+.endc
+.end"""
+    sets = node_sets(folder / f"nodes-{rng}-{end}.txt")
+    return circuit(env, f"* loop bench: range {rng}, end {end}, from the path's node voltages", rng, current,
+                   sets + control)
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    for old in [*folder.glob("nodes-*.txt"), *folder.glob("loop-*.txt"), folder / "operating.txt"]:
+        old.unlink(missing_ok=True)
+    run_deck(folder, "path", path_deck(env))
+    (folder / "operating.txt").write_text(" ".join(loop_margin.OPERATING_HEADER) + "\n")
+    for rng in range(len(NOMINAL_OHM)):
+        for end in (0, 1):
+            run_deck(folder, f"case-{rng}-{end}", case_deck(env, folder, rng, end))
+    return 0 if loop_margin.report(folder, 2 * len(NOMINAL_OHM)) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
