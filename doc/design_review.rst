@@ -4,7 +4,8 @@ Design review findings
 The plan of the macro was reviewed before any circuit existed, and again later by reading the plan
 and the specification. Each finding below names the case that fails, how serious it is, what was
 built against it, and the bench or run that covers it. Findings D1 to D10 come from the first
-review; R2-1 comes from the second. The failing cases quote the reviews' own figures. Figures in
+review; R2-1 comes from the second; V1 to V4 come from the review of the landed design, before the
+core was drawn. The failing cases quote the reviews' own figures. Figures in
 the fixes come from the runs named beside them; block runs outside CI are scratch decks of one
 block with ideal drives, which are not committed.
 
@@ -99,3 +100,46 @@ block with ideal drives, which are not committed.
        correction to 0.15 mV, which is what the 1% reading at fast leaves once the residual budget
        of 0.45 mV and the leakage are taken.
      - drift at every corner (row trim_drift)
+   * - V1
+     - The loop deck took the margin at ff, 3.0 V, -20 C (bcs) at full scale on 10, 50 and 100 kOhm
+       from a false operating point with 5.1 dB of DC loop gain and printed 298 to 336 degrees; on
+       200 kOhm its op never converged and the run reached its time limit.
+     - Serious: phase_margin could pass on a point that is not the loop's
+     - benches/loop.py takes each case's point from the loop: an op at zero current, a DC sweep of
+       the sensor current to full scale with each step starting from the last, and the node voltages
+       of both ends set back on every node before the AC runs. benches/loop_margin.py prints a failing
+       margin when IIN is more than 5 mV from VREF, the DC loop gain is under 60 dB or its phase shows
+       positive feedback, and brings the phase into (-180, 180] before following it. Its test checks
+       a two-pole loop with a hand-worked margin of 51.83 degrees to 0.3 degree, a gain doubled, a sign
+       slip and a phase past -180 degrees (tests/loop). The failed node-set repair is in
+       doc/failures/loop-false-operating-point.md.
+     - loop at tt, slow and fast and, as row phase_margin_crossing, at 3.0 V at -20 and 85 C; make
+       crossings: 57.8 to 90.3 degrees at the crossings, 69.9 to 73.5 degrees with 90.6 dB of DC
+       loop gain at ff, 3.0 V, -20 C (run of commit 83fac99, core extracted)
+   * - V2
+     - Trim reach 12.20 mV at ff, 3.0 V, -20 C (bcs) and 12.69 mV at fast, against 12 mV, with
+       nothing kept for DAC unit mismatch or the drawn core.
+     - Risks trim_range
+     - The bank diode went from 146 to 132 units, raising the DAC unit by 10.6 %
+       (doc/failures/trimdac-reach-crossing.md). Rows of our own hold the reach at 13.2 mV at every
+       corner (trim_reach) and at 3.0 V at -20 and 85 C (trim_reach_crossing), and the residual at
+       0.35 mV at every corner and in a 20-sample mismatch run (residual_margin,
+       residual_margin_mismatch).
+     - trim and cal at every corner; make crossings: reach 13.55 mV at the weakest crossing (ff,
+       3.0 V, -20 C), residual 0.019 to 0.121 mV (run of commit 83fac99, core extracted)
+   * - V3
+     - The ratio bench drove OUT from an ideal source and held IIN with another, so an ideal element
+       stood in for the op-amp.
+     - Minor: the row did not see the op-amp's finite gain or its output stage
+     - benches/ratio.sp drives the sensor current into the whole macro with its loop closed by the
+       op-amp, static controls of a read and the trim at mid-code, sweeps it over 20 to 100 uA on
+       10 kOhm and 0.2 to 1 uA on 1 MOhm and compares the slopes of VOUT. Each sweep starts at zero
+       current and follows the loop from there, as in the loop bench. 23 s a sample.
+     - ratio, 30 samples at 3.0 V; fault nine_units
+   * - V4
+     - One planted fault sat in a circuit (nine_units, entered twice); follower_phase patches the logic.
+     - Minor: the benches' power to see a circuit slip was shown once
+     - tests/faults/lsdown_inputs.patch exchanges the gates of the comparator's input pair in
+       circuits/lsdown.spice, so every decision of the search is inverted. A scratch run at tt ended on
+       code 63 with a residual of 16.3 mV.
+     - fault lsdown_inputs, caught by the residual row of cal at tt, slow and fast

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Our own count of LU.b and the wide-metal spacing rules of IHP SG13G2 on a GDS file."""
+"""Our own count of LU.b and the wide-metal spacing rules of IHP SG13G2 on a GDS file.
+
+With --netlist, it also counts the ports of the top cell's subcircuit in that SPICE netlist that
+have no text on a metal label layer of the top cell, placed on a shape of that metal.
+"""
 
 import math
 import os
@@ -52,6 +56,10 @@ METAL_10UM = ("M1.f/Mn.f", 0.6, 10.0, 10.0)
 TOPMETAL2_WIDE = ("TM2.bR", 5.0, 5.0, 50.0)
 
 NOTES_PER_RULE = 10
+
+# Metal label layers (text) and the drawing layers that a label must sit on
+LABEL_LAYERS = {(8, 25): METAL1, (10, 25): METAL2, (30, 25): METAL3, (50, 25): METAL4,
+                (67, 25): METAL5, (126, 25): (126, 0), (134, 25): TOPMETAL2}
 
 
 class LayoutError(Exception):
@@ -204,15 +212,70 @@ def measure(path, top_name):
     return figures, notes
 
 
+def subcircuit_ports(netlist, name):
+    """Ports of .subckt NAME in a SPICE netlist, continuation lines joined, parameters left out."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise LayoutError(f"{netlist}: {error.strerror}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                raise LayoutError(f"{netlist}: .subckt {name} has no ports")
+            return ports
+    raise LayoutError(f"{netlist}: no .subckt {name}")
+
+
+def unlabelled_ports(path, top_name, netlist):
+    """Ports with no label on metal in the top cell itself, and a note for each."""
+    layout, top = load(path, top_name)
+    ports = subcircuit_ports(netlist, top.name)
+    labelled = set()
+    for label_layer, metal in LABEL_LAYERS.items():
+        label_index = layout.find_layer(*label_layer)
+        if label_index is None:
+            continue
+        metal_region = flat_region(layout, top, metal)
+        for shape in top.shapes(label_index).each():
+            if not shape.is_text():
+                continue
+            point = db.Point(shape.text.x, shape.text.y)
+            if metal_region.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty():
+                continue
+            labelled.add(shape.text.string.lower())
+    missing = [port for port in ports if port.lower() not in labelled]
+    return len(missing), [f"note: port {port} has no label on metal in {top.name}" for port in missing]
+
+
 def main(arguments):
+    netlist = None
+    if "--netlist" in arguments:
+        at = arguments.index("--netlist")
+        if at + 1 >= len(arguments):
+            print("usage: rules.py GDS [TOPCELL] [--netlist SPICE]", file=sys.stderr)
+            return 2
+        netlist = arguments[at + 1]
+        arguments = arguments[:at] + arguments[at + 2:]
     if len(arguments) not in (1, 2):
-        print("usage: rules.py GDS [TOPCELL]", file=sys.stderr)
+        print("usage: rules.py GDS [TOPCELL] [--netlist SPICE]", file=sys.stderr)
         return 2
 
     path = arguments[0]
     top_name = arguments[1] if len(arguments) == 2 else None
     try:
         figures, notes = measure(path, top_name)
+        if netlist is not None:
+            count, found = unlabelled_ports(path, top_name, netlist)
+            figures["unlabelled_ports"] = count
+            notes += found
     except LayoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

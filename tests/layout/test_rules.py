@@ -302,3 +302,64 @@ def test_no_rule_layers(tmp_path):
 
 def test_usage():
     assert_fails(run())
+
+
+# Port labels against the sign-off netlist (--netlist)
+
+METAL4 = (50, 0)
+METAL4_LABEL = (50, 25)
+NETLIST = """* two-port cell
+.subckt core VDDA VSS
++ OUT w=1
+.ends core
+"""
+
+
+def labelled(path, labels, extra_shapes=()):
+    """A Metal4 strip with the given labels (name, x, y) in the top cell, over a tied N+ area."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("core")
+    for layer, *box in [(METAL4, 0, 0, 10, 1), *tie(20, 20), *extra_shapes]:
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for name, x, y in labels:
+        cell.shapes(layout.layer(*METAL4_LABEL)).insert(db.DText(name, x, y))
+    layout.write(str(path))
+    return path
+
+
+def port_count(tmp_path, labels, netlist=NETLIST):
+    spice = tmp_path / "cells.spice"
+    spice.write_text(netlist)
+    result = run(labelled(tmp_path / "ports.gds", labels), "core", "--netlist", spice)
+    assert result.returncode == 0, result.stderr
+    counts = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
+    return int(counts["unlabelled_ports"]), result.stdout
+
+
+def test_ports_all_labelled(tmp_path):
+    count, _ = port_count(tmp_path, [("VDDA", 1, 0.5), ("vss", 3, 0.5), ("OUT", 9.99, 0.5)])
+    assert count == 0
+
+
+def test_port_label_missing(tmp_path):
+    count, stdout = port_count(tmp_path, [("VDDA", 1, 0.5), ("VSS", 3, 0.5)])
+    assert count == 1
+    assert "note: port OUT has no label on metal in core" in stdout
+
+
+def test_port_label_off_metal(tmp_path):
+    # OUT sits 10 nm past the end of the strip
+    count, _ = port_count(tmp_path, [("VDDA", 1, 0.5), ("VSS", 3, 0.5), ("OUT", 10.01, 0.5)])
+    assert count == 1
+
+
+def test_port_netlist_without_cell(tmp_path):
+    spice = tmp_path / "cells.spice"
+    spice.write_text(".subckt other A B\n.ends other\n")
+    assert_fails(run(labelled(tmp_path / "ports.gds", [("A", 1, 0.5)]), "core", "--netlist", spice))
+
+
+def test_port_netlist_missing(tmp_path):
+    assert_fails(run(labelled(tmp_path / "ports.gds", [("A", 1, 0.5)]), "core", "--netlist",
+                     tmp_path / "absent.spice"))
