@@ -113,7 +113,7 @@ block with ideal drives, which are not committed.
        a two-pole loop with a hand-worked margin of 51.83 degrees to 0.3 degree, a gain doubled, a sign
        slip and a phase past -180 degrees (tests/loop). The failed node-set repair is in
        doc/failures/loop-false-operating-point.md.
-     - loop at tt, slow and fast and, as row phase_margin_crossing, at 3.0 V at -20 and 85 C; make
+     - loop at tt, slow and fast and, as row phase_margin_crossing, at ff, 3.0 V, -20 C (bcs); make
        crossings: 57.8 to 90.3 degrees at the crossings, 69.9 to 73.5 degrees with 90.6 dB of DC
        loop gain at ff, 3.0 V, -20 C (run of commit 83fac99, core extracted)
    * - V2

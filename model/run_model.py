@@ -101,12 +101,34 @@ xbias vdda 0 ibias vbp vbpc vbn vbnc bias
 
 # trim curve and half-step element
 
-def trim_deck(env, vdd):
-    text = preamble(env, "Follower offset of the core at every trim code, half-step element off and on")
+def trim_circuit(env, vdd, title):
+    text = preamble(env, title)
     text += BIAS
     text += "xcore vdda 0 iin vref out vbp vbpc " + CORE_PINS + " core\n"
     text += "cload out 0 0.2p\n"
     text += control_sources(vdd, 32, 0, iso=0, park=1, tie=0, fol=1)
+    return text
+
+
+def trim_start_deck(env, vdd):
+    """One op at mid-code, whose node voltages start every op of the trim deck."""
+    text = trim_circuit(env, vdd, "Follower at mid-code, the starting point of the trim curve")
+    return text + ".control\nop\nwrnodev trim-start.txt\n.endc\n.end\n"
+
+
+def node_sets(path):
+    """wrnodev's .ic lines as node sets on every node."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith(".ic v(")]
+    if not lines:
+        raise SystemExit(f"model: {path} holds no node voltages")
+    return "".join(".nodeset" + line[3:] + "\n" for line in lines)
+
+
+def trim_deck(env, vdd, start=""):
+    """Every code from the mid-code point (start: node sets), so that each op converges in a few
+    Newton steps; from nothing, each needs dynamic gmin stepping and a hundred times the steps."""
+    text = trim_circuit(env, vdd, "Follower offset of the core at every trim code, half-step element off and on")
+    text += start
     text += ".control\n"
     for calh in (0, 1):
         for code in range(tm.CODES):
@@ -312,7 +334,8 @@ def main():
     vddd = float(env["SIGNOFF_VDDD"])
     started = time.time()
 
-    output = run_deck(folder, "trim", trim_deck(env, vdd))
+    run_deck(folder, "trim-start", trim_start_deck(env, vdd))
+    output = run_deck(folder, "trim", trim_deck(env, vdd, node_sets(folder / "trim-start.txt")))
     vos = np.array(read_series(output, "vos", tm.CODES))
     vos_half = np.array(read_series(output, "vos_half", tm.CODES))
     half_step = float(np.mean(vos_half - vos))

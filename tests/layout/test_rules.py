@@ -306,7 +306,6 @@ def test_usage():
 
 # Port labels against the sign-off netlist (--netlist)
 
-METAL4 = (50, 0)
 METAL4_LABEL = (50, 25)
 NETLIST = """* two-port cell
 .subckt core VDDA VSS

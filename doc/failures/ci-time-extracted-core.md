@@ -1,0 +1,13 @@
+# CI over its 30 minutes once every bench simulated the extracted core
+
+## What failed
+
+The CI run on a clean clone of commit b04a3cf ended SIGNOFF PASS on both configurations, but took 44 minutes on 8 cores (217 CPU-minutes): 20 minutes for the rows of signoff/tia.toml and 23 for its planted faults, against 30 minutes in all.
+
+## Cause
+
+The drawn core extracts to 335 devices where its schematic has 50, because each DAC unit and bank finger is drawn, and extracted, as a device of its own. Every bench that holds the core runs about 1.5 to 2 times slower: the model bench took 7 to 9 minutes a corner, and it runs at four corners for its rows and again under two faults. In that bench the trim curve (128 ops, one for each code with the half-step element off and on) took 186 s, because each op from nothing failed its direct Newton and needed dynamic gmin stepping, about 1,350 iterations an op. The row phase_margin_crossing also ran the 3-minute loop bench at six more points.
+
+## Fix
+
+The model bench takes one op at mid-code first and writes its node voltages (wrnodev); every op of the trim curve then starts from them as node sets and converges in about 15 iterations. The trim curve takes 25 s, and the whole bench 4.3 minutes at tt (`signoff sim signoff/tia.toml model --corner tt --samples 0`), with the same code, residual and agreement as before to within 4 uV of offset at code 0. phase_margin_crossing keeps the case that the review found, ff at 3.0 V and -20 C, and `make crossings` runs the loop at every other crossing.
