@@ -52,15 +52,20 @@ test: $(VVP)
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
 
-# Sign-off of every configuration; OPEN passes (every miss is on signoff/pending), FAIL and ERROR do not.
+# Sign-off of every configuration, all at once, each log printed when all have ended;
+# OPEN passes (every miss is on signoff/pending), FAIL and ERROR do not.
 signoff: $(VVP) layout
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config -j $(JOBS) | tee build/signoff-$$name.log; \
+	  $(SIGNOFF) run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & \
+	done; wait; \
+	status=0; for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1;; esac; \
-	done
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; status=1;; esac; \
+	done; exit $$status
 
 clean:
 	rm -rf build

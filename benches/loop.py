@@ -3,9 +3,10 @@
 
 An op from zero at full scale lands on a point with the op-amp out of its loop, or on none
 (doc/failures/loop-false-operating-point.md), so each case takes the loop's own point:
-  1. path.sp: on each range, the op at zero current (IIN, OUT and the control nodes guessed on VREF and
-     their logic levels, benches/guess.inc), then a DC sweep of the sensor current from zero to full scale, each
-     step starting from the last. Both ends' node voltages go to nodes-RANGE-END.txt (wrnodev).
+  1. path.sp: on each range, a DC sweep of the sensor current from zero to full scale, its first
+     point an op from a guess (IIN, OUT on VREF and the control nodes at their logic levels,
+     benches/guess.inc), each later step starting from the last. The node voltages of both ends go
+     to nodes-RANGE-END.txt.
   2. case-RANGE-END.sp: the same circuit with every node set to those voltages (.nodeset), its op
      written to operating.txt, and the loop gain of the Tian probe to loop-RANGE-END.txt.
 benches/loop_margin.py then judges each case: an operating point with IIN off VREF or little DC
@@ -75,18 +76,39 @@ def run_deck(folder, name, text):
 
 
 def path_deck(env):
-    """Op at zero current and a DC sweep to full scale on every range, writing both ends' nodes."""
-    lines = [".control"]
+    """A DC sweep from zero to full scale on every range, its first point an op from the guess;
+    every node at every step goes to path-RANGE.raw."""
+    lines = [".control", "set filetype=ascii"]
     for rng, ohm in enumerate(NOMINAL_OHM):
         full = 1.0 / ohm
         lines += [f"alterparam rng = {rng}", "reset",
-                  "op", f"wrnodev nodes-{rng}-0.txt",
-                  f"dc isens 0 {full:.6e} {full / SWEEP_STEPS:.6e}", f"wrnodev nodes-{rng}-1.txt",
+                  f"dc isens 0 {full:.6e} {full / SWEEP_STEPS:.6e}", f"write path-{rng}.raw",
                   "destroy all"]
     lines += [".endc", ".end"]
     guess = (f".include {ROOT}/benches/guess.inc\n"
              ".nodeset v(iin)={vdd/2} v(outc)={vdd/2} v(outl)={vdd/2} v(vout)={vdd/2}\n" + "\n".join(lines))
     return circuit(env, "* loop bench: the path from zero to full scale on every range", 0, 0.0, guess)
+
+
+def write_ends(raw, zero, full):
+    """The node voltages of a sweep's first and last points, from ngspice's ASCII raw file, as the
+    .ic lines that wrnodev writes. Nodes inside a device (names with '#') are left out, as
+    wrnodev leaves them."""
+    lines = Path(raw).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1:3] for line in lines[start:start + count]]
+        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise SystemExit(f"loop: {raw} is not an ASCII raw file") from None
+    if points < 2 or len(values) != count * points:
+        raise SystemExit(f"loop: {raw} holds {len(values)} values, not {count} for each of {points} points")
+    for path, point in ((zero, 0), (full, points - 1)):
+        rows = [f".ic {name} = {values[point * count + n]}" for n, (name, kind) in enumerate(names)
+                if kind == "voltage" and "#" not in name]
+        Path(path).write_text("\n".join(rows) + "\n")
 
 
 def node_sets(path):
@@ -129,9 +151,12 @@ wrdata loop-{rng}-{end}.txt loopgain
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    for old in [*folder.glob("nodes-*.txt"), *folder.glob("loop-*.txt"), folder / "operating.txt"]:
+    for old in [*folder.glob("nodes-*.txt"), *folder.glob("path-*.raw"), *folder.glob("loop-*.txt"),
+                folder / "operating.txt"]:
         old.unlink(missing_ok=True)
     run_deck(folder, "path", path_deck(env))
+    for rng in range(len(NOMINAL_OHM)):
+        write_ends(folder / f"path-{rng}.raw", folder / f"nodes-{rng}-0.txt", folder / f"nodes-{rng}-1.txt")
     (folder / "operating.txt").write_text(" ".join(loop_margin.OPERATING_HEADER) + "\n")
     for rng in range(len(NOMINAL_OHM)):
         for end in (0, 1):

@@ -302,7 +302,8 @@ vrx7 rx7 0 dc {{vdd/2-0.1}}
 
 .control
 save v(iin) v(vref) v(vout) v(cal_done) i(vrx7) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 181u
+* the cal bench's 100 ns print step, which also caps the time step
+tran 100n 181u
 meas tran current7 find i(vrx7) at=110u
 let vdiff = v(iin) - v(vref)
 let drops = v(vref) - v(vout)
