@@ -115,7 +115,8 @@ block with ideal drives, which are not committed.
        doc/failures/loop-false-operating-point.md.
      - loop at tt, slow and fast and, as row phase_margin_crossing, at ff, 3.0 V, -20 C (bcs); make
        crossings: 57.8 to 90.3 degrees at the crossings, 69.9 to 73.5 degrees with 90.6 dB of DC
-       loop gain at ff, 3.0 V, -20 C (run of commit 83fac99, core extracted)
+       loop gain at ff, 3.0 V, -20 C (run of commit 83fac99, core extracted); CI run of commit
+       151bc3d: 58.7 degrees worst at fast, 69.9 in phase_margin_crossing
    * - V2
      - Trim reach 12.20 mV at ff, 3.0 V, -20 C (bcs) and 12.69 mV at fast, against 12 mV, with
        nothing kept for DAC unit mismatch or the drawn core.
@@ -126,7 +127,9 @@ block with ideal drives, which are not committed.
        0.35 mV at every corner and in a 20-sample mismatch run (residual_margin,
        residual_margin_mismatch).
      - trim and cal at every corner; make crossings: reach 13.55 mV at the weakest crossing (ff,
-       3.0 V, -20 C), residual 0.019 to 0.121 mV (run of commit 83fac99, core extracted)
+       3.0 V, -20 C), residual 0.019 to 0.121 mV (run of commit 83fac99, core extracted); CI run of
+       commit 151bc3d: reach 14.1 mV at fast, 13.55 mV in trim_reach_crossing, residual 0.156 mV
+       at slow and 0.258 mV worst of 20 samples
    * - V3
      - The ratio bench drove OUT from an ideal source and held IIN with another, so an ideal element
        stood in for the op-amp.
@@ -134,12 +137,15 @@ block with ideal drives, which are not committed.
      - benches/ratio.sp drives the sensor current into the whole macro with its loop closed by the
        op-amp, static controls of a read and the trim at mid-code, sweeps it over 20 to 100 uA on
        10 kOhm and 0.2 to 1 uA on 1 MOhm and compares the slopes of VOUT. Each sweep starts at zero
-       current and follows the loop from there, as in the loop bench. 23 s a sample.
-     - ratio, 30 samples at 3.0 V; fault nine_units
+       current and follows the loop from there, as in the loop bench. 19 s a sample in the CI run of
+       commit 151bc3d.
+     - ratio, 30 samples at 3.0 V: mean - 3 sigma -0.26 %, mean + 3 sigma 0.42 % in the CI run of
+       commit 151bc3d; fault nine_units, caught there at -10.3 %
    * - V4
      - One planted fault sat in a circuit (nine_units, entered twice); follower_phase patches the logic.
      - Minor: the benches' power to see a circuit slip was shown once
      - tests/faults/lsdown_inputs.patch exchanges the gates of the comparator's input pair in
        circuits/lsdown.spice, so every decision of the search is inverted. A scratch run at tt ended on
        code 63 with a residual of 16.3 mV.
-     - fault lsdown_inputs, caught by the residual row of cal at tt, slow and fast
+     - fault lsdown_inputs, caught by the residual row of cal at tt, slow and fast: 14.6 to 18.7 mV
+       in the CI run of commit 151bc3d
