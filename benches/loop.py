@@ -5,8 +5,8 @@ An op from zero at full scale lands on a point with the op-amp out of its loop, 
 (doc/failures/loop-false-operating-point.md), so each case takes the loop's own point:
   1. path.sp: on each range, a DC sweep of the sensor current from zero to full scale, its first
      point an op from a guess (IIN, OUT on VREF and the control nodes at their logic levels,
-     benches/guess.inc), each later step starting from the last. The node voltages of both ends go
-     to nodes-RANGE-END.txt.
+     benches/guess.inc), each later step starting from the last. Both ends' node voltages go to
+     nodes-RANGE-END.inc as node sets.
   2. case-RANGE-END.sp: the same circuit with every node set to those voltages (.nodeset), its op
      written to operating.txt, and the loop gain of the Tian probe to loop-RANGE-END.txt.
 benches/loop_margin.py then judges each case: an operating point with IIN off VREF or little DC
@@ -18,19 +18,17 @@ and $SIGNOFF_DIR (the run folder) set.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import loop_margin  # noqa: E402
+from run_model import run_deck, top_netlist  # noqa: E402
 
 NOMINAL_OHM = [10e3, 50e3, 100e3, 200e3, 400e3, 600e3, 800e3, 1e6]
 SWEEP_STEPS = 20
-FAILURES = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|op failed|could not be simulated"
-                      r"|DC solution failed|no such vector", re.MULTILINE | re.IGNORECASE)
 
 
 def environment():
@@ -39,12 +37,6 @@ def environment():
     if missing:
         raise SystemExit("loop: not set: " + ", ".join(missing))
     return {name: os.environ[name] for name in names}
-
-
-def top_netlist():
-    """tia_open and tia, less their includes: the cells come from the sign-off netlist."""
-    lines = (ROOT / "circuits" / "tia.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
 def circuit(env, title, rng, isig, extra):
@@ -59,20 +51,6 @@ def circuit(env, title, rng, isig, extra):
             f".param code=32 rng={rng} isig={isig:.6e} ramp=0\n"
             f".include {ROOT}/benches/loop.inc\n"
             f"{extra}\n")
-
-
-def run_deck(folder, name, text):
-    """Run one deck in batch mode; any failed analysis stops the bench with a non-zero exit."""
-    deck, log, errors = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err"
-    deck.write_text(text)
-    with open(log, "w") as out, open(errors, "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
-    output = log.read_text(errors="replace") + errors.read_text(errors="replace")
-    if result.returncode != 0 or FAILURES.search(output):
-        found = FAILURES.search(output)
-        raise SystemExit(f"loop: ngspice failed on {deck} (exit {result.returncode}"
-                         + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log}")
-    return output
 
 
 def path_deck(env):
@@ -91,9 +69,8 @@ def path_deck(env):
 
 
 def write_ends(raw, zero, full):
-    """The node voltages of a sweep's first and last points, from ngspice's ASCII raw file, as the
-    .ic lines that wrnodev writes. Nodes inside a device (names with '#') are left out, as
-    wrnodev leaves them."""
+    """Node sets on every node at a sweep's first and last points, from ngspice's ASCII raw file.
+    Nodes inside a device (names with '#') are left out, as ngspice's wrnodev leaves them."""
     lines = Path(raw).read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -106,20 +83,12 @@ def write_ends(raw, zero, full):
     if points < 2 or len(values) != count * points:
         raise SystemExit(f"loop: {raw} holds {len(values)} values, not {count} for each of {points} points")
     for path, point in ((zero, 0), (full, points - 1)):
-        rows = [f".ic {name} = {values[point * count + n]}" for n, (name, kind) in enumerate(names)
+        rows = [f".nodeset {name} = {values[point * count + n]}" for n, (name, kind) in enumerate(names)
                 if kind == "voltage" and "#" not in name]
         Path(path).write_text("\n".join(rows) + "\n")
 
 
-def node_sets(path):
-    """The .ic lines that wrnodev wrote, as node sets for every node."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.startswith(".ic v(")]
-    if not lines:
-        raise SystemExit(f"loop: {path} holds no node voltages")
-    return "\n".join(".nodeset" + line[3:] for line in lines)
-
-
-def case_deck(env, folder, rng, end):
+def case_deck(env, rng, end):
     current = end / NOMINAL_OHM[rng]
     control = f"""
 .control
@@ -143,24 +112,23 @@ set wr_singlescale
 wrdata loop-{rng}-{end}.txt loopgain
 .endc
 .end"""
-    sets = node_sets(folder / f"nodes-{rng}-{end}.txt")
     return circuit(env, f"* loop bench: range {rng}, end {end}, from the path's node voltages", rng, current,
-                   sets + control)
+                   f".include nodes-{rng}-{end}.inc" + control)
 
 
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    for old in [*folder.glob("nodes-*.txt"), *folder.glob("path-*.raw"), *folder.glob("loop-*.txt"),
+    for old in [*folder.glob("nodes-*.inc"), *folder.glob("path-*.raw"), *folder.glob("loop-*.txt"),
                 folder / "operating.txt"]:
         old.unlink(missing_ok=True)
-    run_deck(folder, "path", path_deck(env))
+    run_deck(folder, "path", path_deck(env), "loop")
     for rng in range(len(NOMINAL_OHM)):
-        write_ends(folder / f"path-{rng}.raw", folder / f"nodes-{rng}-0.txt", folder / f"nodes-{rng}-1.txt")
+        write_ends(folder / f"path-{rng}.raw", folder / f"nodes-{rng}-0.inc", folder / f"nodes-{rng}-1.inc")
     (folder / "operating.txt").write_text(" ".join(loop_margin.OPERATING_HEADER) + "\n")
     for rng in range(len(NOMINAL_OHM)):
         for end in (0, 1):
-            run_deck(folder, f"case-{rng}-{end}", case_deck(env, folder, rng, end))
+            run_deck(folder, f"case-{rng}-{end}", case_deck(env, rng, end), "loop")
     return 0 if loop_margin.report(folder, 2 * len(NOMINAL_OHM)) else 1
 
 

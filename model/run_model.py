@@ -41,7 +41,7 @@ def preamble(env, title):
 
 
 FAILURES = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|op failed"
-                      r"|could not be simulated", re.MULTILINE)
+                      r"|could not be simulated|DC solution failed|no such vector", re.MULTILINE)
 
 
 def ngspice_failed(output):
@@ -49,7 +49,7 @@ def ngspice_failed(output):
     return FAILURES.search(output) is not None
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, bench="model"):
     """Run one deck in batch mode and return its output; any ngspice error stops the bench."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -61,9 +61,9 @@ def run_deck(folder, name, text):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     output = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise SystemExit(f"model: ngspice failed on {deck} (exit {result.returncode})")
+        raise SystemExit(f"{bench}: ngspice failed on {deck} (exit {result.returncode})")
     if ngspice_failed(output) or ngspice_failed(errors.read_text(errors="replace")):
-        raise SystemExit(f"model: ngspice reported an error in {log} or {errors}")
+        raise SystemExit(f"{bench}: ngspice reported an error in {log} or {errors}")
     return output
 
 
