@@ -12,6 +12,6 @@ With the sensor current forced into IIN, Newton's first steps from a guess put I
 
 ## Fix
 
-The bench (benches/loop.py, a command bench) takes each case's point from the loop itself: on each range an op at zero current, which converges from the guess (benches/guess.inc), then a DC sweep of the sensor current to full scale in 20 steps, each starting from the last. The node voltages of both ends are written with wrnodev and read back as a node set on every node, so the op of each case converges at once on the loop's point and the two AC runs of the Tian probe follow from it. benches/loop_margin.py prints a failing margin when IIN is more than 5 mV from VREF, the DC loop gain is under 60 dB or its phase shows positive feedback, and follows the phase from its principal value in (-180, 180] so that a loop past -180 degrees shows a negative margin. It is tested on an ideal two-pole loop with a hand-worked margin (tests/loop/test_loop_margin.py).
+The bench (benches/loop.py, a command bench) takes each case's point from the loop itself: on each range a DC sweep of the sensor current from zero to full scale in 20 steps, whose first point is an op from the guess (benches/guess.inc) and whose later steps each start from the last. The sweep is written as an ASCII raw file, and the node voltages of its two ends are read back as a node set on every node, so the op of each case converges at once on the loop's point and the two AC runs of the Tian probe follow from it. benches/loop_margin.py prints a failing margin when IIN is more than 5 mV from VREF, the DC loop gain is under 60 dB or its phase shows positive feedback, and follows the phase from its principal value in (-180, 180] so that a loop past -180 degrees shows a negative margin. It is tested on an ideal two-pole loop with a hand-worked margin (tests/loop/test_loop_margin.py).
 
-The same run now gives 69.9 to 73.5 degrees with 90.6 dB of DC loop gain on all 16 cases, IIN within 0.42 mV of VREF, on the extracted core. The case is kept as the row phase_margin_crossing at the fast corner at 3.0 V and -20 C, and `make crossings` runs the loop at every crossing.
+The same run, with an op at zero on each range before the sweep and the ends written by wrnodev, gave 69.9 to 73.5 degrees with 90.6 dB of DC loop gain on all 16 cases, IIN within 0.42 mV of VREF, on the extracted core. The case is kept as the row phase_margin_crossing at the fast corner at 3.0 V and -20 C, and `make crossings` runs the loop at every crossing. The bench as it now stands gives the same figures in the same run.
