@@ -40,7 +40,7 @@ typical: $(VVP) layout
 sim: $(VVP) layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/sim-$(BENCH)-$(CORNER)
 
-# cal, read, loop and trim once at each crossing of the corners, into doc/crossings.md
+# cal, read, loop, trim, gain and gainleak once at each crossing of the corners, into doc/crossings.md
 crossings: $(VVP) layout
 	python3 scripts/crossings.py -j $(JOBS)
 
@@ -48,7 +48,7 @@ crossings: $(VVP) layout
 test: $(VVP)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . || echo none
-	python3 -m pytest -q model tests/layout tests/loop
+	python3 -m pytest -q model tests/layout tests/loop flow
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
 

@@ -12,6 +12,17 @@ read_sdc $::env(TIA_STA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(TIA_STA_SPEF)
 
+# read_spef accepts a SPEF that leaves nets out, which then time with pin loads alone.
+sta::redirect_string_begin
+report_parasitic_annotation
+set annotation [sta::redirect_string_end]
+if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated]
+    || ![regexp {Found (\d+) partially unannotated drivers} $annotation -> partial]
+    || $unannotated + $partial > 0} {
+  puts stderr "sta.tcl: $::env(TIA_STA_SPEF) does not annotate every net\n$annotation"
+  exit 1
+}
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

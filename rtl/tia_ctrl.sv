@@ -7,10 +7,14 @@
 // element and a clock that swaps the park switch for the isolation switch and
 // closes the force gate precede cal_done. RANGE is only followed after cal_done,
 // and a new force and sense pair closes one clock before the old one opens.
+// GAIN_CAL turns the gain-calibration source on at a rise seen after cal_done
+// and off when it falls or at a reset, so a level held through reset or
+// calibration does nothing until it is lowered and raised again.
 module tia_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [2:0] range,
+  input  logic       gain_cal,
   input  logic       cmp,
   output logic       cal_done,
   output logic       iso,
@@ -19,6 +23,7 @@ module tia_ctrl (
   output logic       fol,
   output logic       cmp_en,
   output logic       cal_half,
+  output logic       gain_cal_on,
   output logic [5:0] trim,
   output logic [7:0] force_sel,
   output logic [7:0] sense_sel
@@ -102,5 +107,19 @@ module tia_ctrl (
       sense_sel <= sense_next;
       force_sel <= (step_next >= CLOSE) ? sense_next : 8'h00;
     end
+
+  // gain calibration synchroniser and previous level
+  logic gain_cal_meta, gain_cal_sync, gain_cal_last;
+
+  always_ff @(posedge clk) begin
+    gain_cal_meta <= gain_cal;
+    gain_cal_sync <= gain_cal_meta;
+    gain_cal_last <= gain_cal_sync;
+  end
+
+  // gain calibration source, on from a rise seen after cal_done
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) gain_cal_on <= 1'b0;
+    else               gain_cal_on <= gain_cal_sync && (gain_cal_on || (cal_done && !gain_cal_last));
 
 endmodule

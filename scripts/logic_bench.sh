@@ -21,10 +21,15 @@ figure() {
   printf '%s\n' "$lines"
 }
 
-iverilog -g2012 -o "$out/tb_tia_ctrl.vvp" -s tb_tia_ctrl \
-  "$root/tests/logic/tb_tia_ctrl.sv" "${sources[@]}"
-iverilog -g2012 -o "$out/tb_tia_ctrl_reset.vvp" -s tb_tia_ctrl_reset \
-  "$root/tests/logic/tb_tia_ctrl_reset.sv" "${sources[@]}"
+# A port width that differs from the testbench's vectors is only a warning in
+# Icarus, which pads it, so any warning stops the bench.
+for top in tb_tia_ctrl tb_tia_ctrl_reset; do
+  if ! iverilog -g2012 -Wall -o "$out/$top.vvp" -s "$top" "$root/tests/logic/$top.sv" "${sources[@]}" \
+      > "$out/$top.compile.log" 2>&1 || grep -qi warning "$out/$top.compile.log"; then
+    cat "$out/$top.compile.log" >&2
+    exit 1
+  fi
+done
 
 if ! vvp -n "$out/tb_tia_ctrl.vvp" "+cases=$cases" > "$out/tb_tia_ctrl.log" 2>&1; then
   tail -n 5 "$out/tb_tia_ctrl.log" >&2

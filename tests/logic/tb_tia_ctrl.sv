@@ -12,28 +12,31 @@ module tb_tia_ctrl;
   logic       clk = 1'b0;
   logic       rst_n;
   logic [2:0] range;
+  logic       gain_cal = 1'b0;
   logic       cmp;
-  wire [28:0] pins_out;
+  wire [29:0] pins_out;
 
-  tia_ctrl_cosim dut (.pins_in({clk, rst_n, range, cmp}), .pins_out(pins_out));
+  tia_ctrl_cosim dut (.pins_in({clk, rst_n, range, gain_cal, cmp}), .pins_out(pins_out));
 
-  wire       cal_done  = pins_out[28];
-  wire       iso       = pins_out[27];
-  wire       park      = pins_out[26];
-  wire       tie       = pins_out[25];
-  wire       fol       = pins_out[24];
-  wire       cmp_en    = pins_out[23];
-  wire       cal_half  = pins_out[22];
-  wire [5:0] trim      = pins_out[21:16];
-  wire [7:0] force_sel = pins_out[15:8];
-  wire [7:0] sense_sel = pins_out[7:0];
+  wire       cal_done    = pins_out[29];
+  wire       iso         = pins_out[28];
+  wire       park        = pins_out[27];
+  wire       tie         = pins_out[26];
+  wire       fol         = pins_out[25];
+  wire       cmp_en      = pins_out[24];
+  wire       cal_half    = pins_out[23];
+  wire       gain_cal_on = pins_out[22];
+  wire [5:0] trim        = pins_out[21:16];
+  wire [7:0] force_sel   = pins_out[15:8];
+  wire [7:0] sense_sel   = pins_out[7:0];
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
   // checks, counted by kind
   typedef enum int {
     SEQUENCE, CODE, RESIDUAL, CAL_DONE_TIMING, RANGE_IGNORED, RANGE_DECODE,
-    MAKE_BEFORE_BREAK, RESET_STATE, EDGE_ALIGNED, CASE_LIST, KINDS
+    MAKE_BEFORE_BREAK, RESET_STATE, EDGE_ALIGNED, GAIN_CAL_READ, GAIN_CAL_IGNORED,
+    GAIN_CAL_RESET, CASE_LIST, KINDS
   } kind_t;
 
   int failures = 0;
@@ -52,6 +55,9 @@ module tb_tia_ctrl;
       MAKE_BEFORE_BREAK: return "make_before_break";
       RESET_STATE:       return "reset_state";
       EDGE_ALIGNED:      return "edge_aligned";
+      GAIN_CAL_READ:     return "gain_cal_read";
+      GAIN_CAL_IGNORED:  return "gain_cal_ignored";
+      GAIN_CAL_RESET:    return "gain_cal_reset";
       default:           return "case_list";
     endcase
   endfunction
@@ -129,10 +135,23 @@ module tb_tia_ctrl;
   logic [2:0] range_at_edge [0:7];
   logic [7:0] last_force;
 
+  // GAIN_CAL high since which edge, -1 while low and 0 if since before the release
+  int gain_cal_since = -1;
+  int gain_cal_since_at_edge [0:7];
+
+  // set while GAIN_CAL stays high from before a reset that came during a read
+  bit reset_in_read = 1'b0;
+  int gain_cal_high_clocks [KINDS];
+
   always @(posedge clk)
     if (monitor_on) begin
       edges++;
       range_at_edge[edges % 8] = range;
+      if (gain_cal !== 1'b1)
+        gain_cal_since = -1;
+      else if (gain_cal_since < 0)
+        gain_cal_since = edges == 1 ? 0 : edges;
+      gain_cal_since_at_edge[edges % 8] = gain_cal_since;
     end
 
   function automatic logic [2:0] followed_range(input int n);
@@ -153,7 +172,8 @@ module tb_tia_ctrl;
   endfunction
 
   task automatic check_clock(input int n);
-    int step;
+    int step, since;
+    kind_t kind;
     logic [7:0] selected;
     logic [5:0] code;
     step = n < 2 ? 0 : n - 2;
@@ -184,6 +204,19 @@ module tb_tia_ctrl;
             $sformatf("edge %0d: force %b shares no gate with %b", n, force_sel, last_force));
     end
     last_force = force_sel;
+
+    // The source follows GAIN_CAL two edges late, from a rise that the edge
+    // register sees after cal_done, which is a rise at edge 15 or later.
+    since = n < 3 ? -1 : gain_cal_since_at_edge[(n - 2) % 8];
+    if (since >= 15)
+      kind = GAIN_CAL_READ;
+    else if (since >= 0)
+      kind = reset_in_read ? GAIN_CAL_RESET : GAIN_CAL_IGNORED;
+    else
+      kind = GAIN_CAL_READ;
+    if (since >= 0) gain_cal_high_clocks[kind]++;
+    check(gain_cal_on === (since >= 15), kind,
+          $sformatf("edge %0d: gain_cal_on %b, GAIN_CAL high since edge %0d", n, gain_cal_on, since));
   endtask
 
   always @(negedge clk)
@@ -203,6 +236,7 @@ module tb_tia_ctrl;
     check({cal_done, iso, park, tie, fol, cmp_en, cal_half} === 7'b0010111 &&
           trim === 6'b100000 && force_sel === 8'h00 && sense_sel === 8'h80, RESET_STATE,
           $sformatf("state right after reset %h", pins_out));
+    check(gain_cal_on === 1'b0, GAIN_CAL_RESET, $sformatf("gain_cal_on %b right after reset", gain_cal_on));
   endtask
 
   task automatic release_reset(input int delay_ns, output time release_time);
@@ -211,6 +245,7 @@ module tb_tia_ctrl;
     rst_n = 1'b1;
     release_time = $time;
     edges = 0;
+    gain_cal_since = -1;
     last_force = 8'h00;
     monitor_on = 1'b1;
   endtask
@@ -263,6 +298,64 @@ module tb_tia_ctrl;
     repeat (5) @(posedge clk);
   endtask
 
+  // GAIN_CAL moves away from clock edges
+  task automatic raise_gain_cal();
+    @(posedge clk);
+    #(1 + random_below(PERIOD_NS - 2));
+    gain_cal = 1'b1;
+    reset_in_read = 1'b0;
+  endtask
+
+  task automatic lower_gain_cal();
+    @(posedge clk);
+    #(1 + random_below(PERIOD_NS - 2));
+    gain_cal = 1'b0;
+  endtask
+
+  // gain calibration after each calibration, one plan in turn
+  typedef enum int {
+    NORMAL_READ, HELD_THROUGH_RESET, RAISED_IN_CALIBRATION, RELEASED_MID_READ, RESET_IN_READ, PLANS
+  } plan_t;
+
+  task automatic gain_calibration(input plan_t plan, input int pattern);
+    time release_time;
+    case (plan)
+      HELD_THROUGH_RESET, RAISED_IN_CALIBRATION: begin
+        // still high from before cal_done, so ignored until it rises again
+        repeat (2 + random_below(6)) @(posedge clk);
+        lower_gain_cal();
+        repeat (random_below(3)) @(posedge clk);
+      end
+      RELEASED_MID_READ: begin
+        // from a one-clock pulse to a few clocks on
+        raise_gain_cal();
+        repeat (random_below(6)) @(posedge clk);
+        lower_gain_cal();
+        repeat (random_below(4)) @(posedge clk);
+      end
+      RESET_IN_READ: begin
+        // GAIN_CAL stays high through the reset and the new calibration
+        raise_gain_cal();
+        repeat (3 + random_below(4)) @(posedge clk);
+        assert_reset();
+        reset_in_read = 1'b1;
+        repeat (2) @(posedge clk);
+        release_reset(1 + random_below(PERIOD_NS - 2), release_time);
+        repeat (CAL_CLOCKS + 2 + random_below(6)) @(posedge clk);
+        lower_gain_cal();
+        repeat (random_below(3)) @(posedge clk);
+      end
+      default: ;
+    endcase
+
+    // a read over a range change, which RANGE still drives
+    raise_gain_cal();
+    repeat (2 + random_below(3)) @(posedge clk);
+    change_range(pattern);
+    lower_gain_cal();
+    repeat (4) @(posedge clk);
+  endtask
+
   // one calibration from a reset in operation
   int  case_count = 0;
   time done_time;
@@ -271,10 +364,17 @@ module tb_tia_ctrl;
 
   task automatic calibrate(input int offset, input int step, input int listed_code);
     time release_time, first_edge;
-    int delay_ns, residual;
+    int delay_ns, residual, raise_clock;
     bit in_reach;
+    plan_t plan;
 
+    plan = plan_t'(case_count % PLANS);
+    raise_clock = random_below(CAL_CLOCKS - 2);
+
+    // GAIN_CAL raised just before the reset or within it
+    if (plan == HELD_THROUGH_RESET && random_below(2)) raise_gain_cal();
     assert_reset();
+    if (plan == HELD_THROUGH_RESET) gain_cal = 1'b1;
     offset_uv = offset;
     step_uv = step;
     final_code = expected_code(offset, step);
@@ -299,6 +399,7 @@ module tb_tia_ctrl;
       @(posedge clk);
       #(1 + random_below(PERIOD_NS - 2));
       if (random_below(2)) range = random_below(8);
+      if (plan == RAISED_IN_CALIBRATION && i == raise_clock) gain_cal = 1'b1;
     end
     repeat (4) @(posedge clk);
 
@@ -322,7 +423,7 @@ module tb_tia_ctrl;
       check(trim === (offset > 0 ? 6'd63 : 6'd0), CODE,
             $sformatf("offset %0d uV beyond reach: code %0d", offset, trim));
 
-    change_range(case_count);
+    gain_calibration(plan, case_count);
     case_count++;
   endtask
 
@@ -380,7 +481,17 @@ module tb_tia_ctrl;
     for (int i = 0; i < 100; i++)
       calibrate(random_below(36001) - 18000, 2 * (200 + random_below(81)), -1);
 
+    // every kind must have run, and each gain case with GAIN_CAL high
+    for (int kind = 0; kind < KINDS; kind++)
+      check(checks[kind] > 0, kind_t'(kind), "no check of this kind ran");
+    check(gain_cal_high_clocks[GAIN_CAL_READ] > 0, GAIN_CAL_READ, "the source never turned on");
+    check(gain_cal_high_clocks[GAIN_CAL_IGNORED] > 0, GAIN_CAL_IGNORED, "no held level was ignored");
+    check(gain_cal_high_clocks[GAIN_CAL_RESET] > 0, GAIN_CAL_RESET, "no level was held through a reset in a read");
+
     $display("%0d calibrations", case_count);
+    $display("GAIN_CAL high on %0d clocks of reads, %0d ignored, %0d held through a reset in a read",
+             gain_cal_high_clocks[GAIN_CAL_READ], gain_cal_high_clocks[GAIN_CAL_IGNORED],
+             gain_cal_high_clocks[GAIN_CAL_RESET]);
     for (int kind = 0; kind < KINDS; kind++)
       $display("kind %s failed %0d of %0d", kind_name(kind_t'(kind)), failed[kind], checks[kind]);
     $display("failures = %0d", failures);

@@ -8,10 +8,11 @@ module tb_tia_ctrl_reset;
   logic       clk;
   logic       rst_n;
   logic [2:0] range;
+  logic       gain_cal;
   logic       cmp;
-  wire [28:0] pins_out;
+  wire [29:0] pins_out;
 
-  tia_ctrl_cosim dut (.pins_in({clk, rst_n, range, cmp}), .pins_out(pins_out));
+  tia_ctrl_cosim dut (.pins_in({clk, rst_n, range, gain_cal, cmp}), .pins_out(pins_out));
 
   int unknowns = 0;
   int checkpoints = 0;
@@ -19,7 +20,7 @@ module tb_tia_ctrl_reset;
   task automatic count_unknowns(input string where);
     int bad;
     bad = 0;
-    for (int i = 0; i < 29; i++)
+    for (int i = 0; i < $bits(pins_out); i++)
       if (pins_out[i] !== 1'b0 && pins_out[i] !== 1'b1) bad++;
     if (bad > 0) $display("%0d unknown output bits %s: %b", bad, where, pins_out);
     unknowns += bad;
@@ -43,6 +44,7 @@ module tb_tia_ctrl_reset;
     clk = 1'bx;
     rst_n = 1'bx;
     range = 3'bxxx;
+    gain_cal = 1'bx;
     cmp = 1'bx;
     #100;
     rst_n = 1'b0;
@@ -57,16 +59,23 @@ module tb_tia_ctrl_reset;
     join_none
     for (int i = 1; i <= 3; i++) clocks_then_count(1, $sformatf("%0d clocks into reset", i));
 
-    // release with RANGE still unknown, which calibration must ignore
+    // release with RANGE and GAIN_CAL still unknown, which calibration must ignore
     comparator_live = 1'b1;
     @(posedge clk);
     #(PERIOD_NS / 4);
     rst_n = 1'b1;
     for (int i = 1; i <= 6; i++) clocks_then_count(1, $sformatf("%0d clocks after release", i));
     range = 3'd3;
-    clocks_then_count(12, "after cal_done");
+    gain_cal = 1'b1;
+    clocks_then_count(12, "after cal_done, GAIN_CAL held");
 
-    // second reset in the middle of a calibration, away from any edge
+    // a gain calibration, with GAIN_CAL left high through the next resets
+    gain_cal = 1'b0;
+    clocks_then_count(4, "after GAIN_CAL fell");
+    gain_cal = 1'b1;
+    for (int i = 1; i <= 4; i++) clocks_then_count(1, $sformatf("%0d clocks into gain calibration", i));
+
+    // a reset in the gain calibration, then one in the middle of the calibration, away from any edge
     @(posedge clk);
     #(PERIOD_NS / 4);
     rst_n = 1'b0;

@@ -57,6 +57,26 @@ expect trim_kept_over_reset "$(caught_by reset_state)" \
 expect force_not_reset '^reset_unknowns = [1-9]' \
   -e 's/force_sel <= 8.h00;/force_sel <= force_sel;/'
 
+# gain calibration
+expect gain_cal_level_not_edge "$(caught_by gain_cal_ignored)" \
+  -e 's/(gain_cal_on || (cal_done \&\& !gain_cal_last))/(gain_cal_on || cal_done)/'
+expect gain_cal_level_after_reset_in_read "$(caught_by gain_cal_reset)" \
+  -e 's/(gain_cal_on || (cal_done \&\& !gain_cal_last))/(gain_cal_on || cal_done)/'
+expect gain_cal_edge_before_cal_done "$(caught_by gain_cal_ignored)" \
+  -e 's/(cal_done \&\& !gain_cal_last)/!gain_cal_last/'
+expect gain_cal_edge_one_clock_early "$(caught_by gain_cal_ignored)" \
+  -e 's/(cal_done \&\& !gain_cal_last)/(iso \&\& !gain_cal_last)/'
+expect gain_cal_kept_after_release "$(caught_by gain_cal_read)" \
+  -e 's/gain_cal_on <= gain_cal_sync \&\& (/gain_cal_on <= (/'
+expect gain_cal_one_flop_synchroniser "$(caught_by gain_cal_read)" \
+  -e 's/gain_cal_sync <= gain_cal_meta;/gain_cal_sync <= gain_cal;/'
+expect gain_cal_kept_over_reset "$(caught_by gain_cal_reset)" \
+  -e 's/if (!reset_sync_n) gain_cal_on <= 1.b0;/if (!reset_sync_n) gain_cal_on <= gain_cal_on;/'
+expect gain_cal_on_not_reset '^reset_unknowns = [1-9]' \
+  -e 's/if (!reset_sync_n) gain_cal_on <= 1.b0;/if (!reset_sync_n) gain_cal_on <= gain_cal_on;/'
+expect range_forced_in_gain_cal "$(caught_by range_decode)" \
+  -e 's/if (cal_done) selected <= range_sync;/if (cal_done) selected <= gain_cal_on ? 3'"'"'d2 : range_sync;/'
+
 # the bench must stop on a missing or garbled case list
 for list in missing garbled; do
   cases=$work/$list.txt
@@ -68,6 +88,20 @@ for list in missing garbled; do
     echo "caught: $list case list"
   fi
 done
+
+# the bench must stop on a wrapper whose vector differs from the testbench's
+mkdir -p "$work/wide_input"
+cp "$root/rtl/tia_ctrl.sv" "$work/wide_input/"
+sed 's/input  \[6:0\]  pins_in/input  [7:0]  pins_in/' "$root/rtl/tia_ctrl_cosim.sv" > "$work/wide_input/tia_ctrl_cosim.sv"
+if cmp -s "$root/rtl/tia_ctrl_cosim.sv" "$work/wide_input/tia_ctrl_cosim.sv"; then
+  echo "missed: wide input vector (edit did not apply)"
+  misses=$((misses + 1))
+elif TIA_CTRL_RTL=$work/wide_input TIA_CTRL_OUT=$work/wide_input bash "$root/scripts/logic_bench.sh" > /dev/null 2>&1; then
+  echo "missed: wide input vector"
+  misses=$((misses + 1))
+else
+  echo "caught: wide input vector"
+fi
 
 # A slip the bench misses is listed, not fatal; the clean product must pass.
 echo "misses = $misses"
