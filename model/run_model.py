@@ -12,8 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import mismatch as mm  # noqa: E402
 import tia_model as tm  # noqa: E402
-from spice_output import read_figures, read_series  # noqa: E402
+from spice_output import SpiceOutputError, read_figures, read_series  # noqa: E402
 
 ROOT = Path.cwd()
 CORE_PINS = ("t5 t4 t3 t2 t1 t0 t5_b t4_b t3_b t2_b t1_b t0_b "
@@ -22,6 +23,7 @@ TRIM_PINS = set(CORE_PINS.split()[:14])
 LEAKAGE_DROPS = [0.02, 0.1, 0.2, 0.4, 0.7, 1.0, 1.4]
 FULL_DROP = 1.0
 READ_CURRENT = 0.1e-6
+RANGE_NAMES = ["10k", "50k", "100k", "200k", "400k", "600k", "800k", "1m"]
 YIELD_SAMPLES = 2000
 YIELD_SEED = 1
 
@@ -262,6 +264,89 @@ def array_deck(env, vdd):
     return text
 
 
+# operating point of the matched devices
+
+OP_QUANTITIES = ("gm", "gmb", "ids")
+
+
+def probes(instance, devices):
+    """ngspice names of each device's gm, gmb and ids inside a subcircuit instance."""
+    return {device.path: {q: f"@n.{instance}.{device.path}.n{device.model}[{q}]" for q in OP_QUANTITIES}
+            for device in devices}
+
+
+def match_deck(env, vdd, vddd, matched):
+    """One op with the trim at mid-code, lsdown enabled and the gain copy on into VREF."""
+    text = preamble(env, "Operating point of the matched devices, trim at mid-code, gain copy on")
+    text += "vdda vdda 0 dc {vdd}\nvref vref 0 dc {vdd/2}\n"
+    text += "ibias vdda ibias dc 5u\n"
+    text += "xgcal vdda 0 ibias feed copy vref gcal gcal_b gaincal\n"
+    text += "vcopy copy 0 dc {vdd/2}\n"
+    text += "vgcal gcal 0 dc {vdd}\nvgcal_b gcal_b 0 dc 0\n"
+    text += "xbias vdda 0 feed vbp vbpc vbn vbnc bias\n"
+    text += "xcore vdda 0 iin vref out vbp vbpc " + CORE_PINS + " core\n"
+    text += control_sources(vdd, tm.MID_CODE, 0, iso=0, park=1, tie=0, fol=1)
+    text += f"vddd vddd 0 dc {vddd:g}\n"
+    text += "vinp inp 0 dc {vdd/2}\nven en 0 dc {vdd}\nvenb enb 0 dc 0\n"
+    text += "xlsd vdda vddd 0 inp vref vbn en enb cmp_a lsdown\n"
+
+    text += ".control\nop\n"
+    names = []
+    for instance, devices in match_groups(matched).items():
+        for n, (path, quantities) in enumerate(probes(instance, devices).items()):
+            for q, probe in quantities.items():
+                name = f"{instance}_{n}_{q}"
+                text += f"let {name} = {probe}\n"
+                names.append(name)
+    for side, source in enumerate(matched.opamp.sources):
+        text += f"let drop{side} = v(xcore.{matched.degeneration[1]}) - v(xcore.{source})\n"
+        names.append(f"drop{side}")
+    text += "let copy_current = i(vcopy)\n"
+    names.append("copy_current")
+    for start in range(0, len(names), 10):
+        text += "print " + " ".join(names[start:start + 10]) + "\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def match_groups(matched):
+    """Devices probed in each instance of the match deck, each once."""
+    core = matched.opamp.pair + matched.opamp.mirror + (matched.units,)
+    comparator = matched.comparator.pair + matched.comparator.mirror
+    groups = {"xcore": core, "xlsd": comparator, "xgcal": tuple(matched.copy)}
+    return {instance: list({d.path: d for group in lists for d in group}.values())
+            for instance, lists in groups.items()}
+
+
+def read_match(output, matched):
+    """Operating point of each instance, the degeneration drops and the copy's current."""
+    points = {}
+    for instance, devices in match_groups(matched).items():
+        names = [f"{instance}_{n}_{q}" for n in range(len(devices)) for q in OP_QUANTITIES]
+        found = read_figures(output, names)
+        values = {q: {d.path: found[f"{instance}_{n}_{q}"] for n, d in enumerate(devices)}
+                  for q in OP_QUANTITIES}
+        points[instance] = mm.OperatingPoint(**values)
+    found = read_figures(output, ["drop0", "drop1", "copy_current"])
+    return points, (found["drop0"], found["drop1"]), found["copy_current"]
+
+
+def kit_mismatch(matched, kit, points, drops, copy_current):
+    """Each drawn sigma at this corner, and the copy's ratio to CAL_CURRENT."""
+    if copy_current <= 0:
+        raise mm.MismatchError(f"the gain copy sinks current ({copy_current:g} A)")
+    opamp = mm.input_offset(kit, matched.opamp, points["xcore"], matched.degeneration, drops,
+                            matched.units)
+    comparator = mm.input_offset(kit, matched.comparator, points["xlsd"])
+    mismatch = tm.Mismatch(
+        opamp_offset=opamp["total"],
+        trim_unit=mm.unit_sigma(kit, matched.units, points["xcore"]),
+        comparator_offset=comparator["total"],
+        resistor_range=mm.range_sigmas(kit, matched),
+        copy=mm.copy_sigma(kit, matched.copy, points["xgcal"]))
+    return mismatch, opamp, copy_current / tm.CAL_CURRENT
+
+
 # transistor read with the logic
 
 def top_netlist():
@@ -293,6 +378,7 @@ vrst rst_src 0 pwl(0 0 20u 0 20.005u {{vddd}})
 vr2 r2_src 0 pwl(0 0 10u {{vddd}})
 vr1 r1_src 0 pwl(0 0 10u {{vddd}})
 vr0 r0_src 0 pwl(0 0 10u {{vddd}})
+vgc gc_src 0 dc 0
 isens 0 iin pwl(0 0 120u 0 121u {READ_CURRENT:g})
 
 * 1 MOhm at this corner, 0.1 V across it with its sensor end at VREF
@@ -335,6 +421,16 @@ def main():
     vddd = float(env["SIGNOFF_VDDD"])
     started = time.time()
 
+    # kit mismatch on the drawn devices
+    try:
+        kit = mm.read_kit(mm.models_folder(Path(env["SIGNOFF_HEADER"]).read_text()))
+        matched = mm.find_matched(mm.read_cells(Path(env["SIGNOFF_NETLIST"]).read_text()))
+        output = run_deck(folder, "match", match_deck(env, vdd, vddd, matched))
+        mismatch, opamp_terms, copy_ratio = kit_mismatch(matched, kit, *read_match(output, matched))
+    except (mm.MismatchError, SpiceOutputError) as error:
+        raise SystemExit(f"model: {error}") from None
+    match_done = time.time()
+
     run_deck(folder, "trim-start", trim_start_deck(env, vdd))
     output = run_deck(folder, "trim", trim_deck(env, vdd, node_sets(folder / "trim-start.txt")))
     vos = np.array(read_series(output, "vos", tm.CODES))
@@ -367,7 +463,8 @@ def main():
         vos_trim=vos, half_step=half_step, comparator_offset=found["comparator_offset"],
         compare_gain=compare_gain, compare_shift=compare_shift, opamp_gain=gain, resistance=resistance,
         resistance_full=resistance_full, full_drop=FULL_DROP,
-        leakage_drop=np.array(LEAKAGE_DROPS), leakage_current=leakage, noise_rms=noise)
+        leakage_drop=np.array(LEAKAGE_DROPS), leakage_current=leakage, noise_rms=noise,
+        copy_ratio=copy_ratio, mismatch=mismatch)
 
     output = run_deck(folder, "read", read_deck(env, folder, vddd))
     transistor = read_figures(output, ["transistor_residual_mv", "transistor_error_pct",
@@ -380,11 +477,21 @@ def main():
     fraction, part_errors = tm.yield_estimate(params, samples=YIELD_SAMPLES, seed=YIELD_SEED)
     passed = int(round(fraction * YIELD_SAMPLES))
 
+    host_gain = tm.gain_factor(params, residual)
+    cal_worst, (cal_current, cal_range) = tm.worst_read_error(params, residual, gain=host_gain)
+    full_scale = tm.full_scale_errors(params, residual, host_gain)
+    cal_fraction, cal_errors = tm.yield_estimate(params, samples=YIELD_SAMPLES, seed=YIELD_SEED,
+                                                 calibrated=True)
+    cal_passed = int(round(cal_fraction * YIELD_SAMPLES))
+    model_done = time.time()
+
     agreement = abs(model_error - transistor["transistor_error_pct"])
     figures = [
         ("agreement_pp", agreement),
         ("yield_pct", 100 * fraction),
         ("yield_low_pct", 100 * tm.yield_lower_bound(passed, YIELD_SAMPLES)),
+        ("yield_cal_pct", 100 * cal_fraction),
+        ("yield_cal_low_pct", 100 * tm.yield_lower_bound(cal_passed, YIELD_SAMPLES)),
         ("model_error_pct", model_error),
         ("transistor_error_pct", transistor["transistor_error_pct"]),
         ("code", code),
@@ -407,8 +514,27 @@ def main():
         ("gain_10k_db", 20 * np.log10(gain[0])),
         ("leakage_read_pa", 1e12 * tm.leakage_into_input(params, READ_CURRENT * resistance[7])),
         ("noise_rms_pa", 1e12 * noise),
-        ("block_seconds", blocks_done - started),
+        ("offset_sigma_mv", 1e3 * opamp_terms["total"]),
+        ("offset_pair_mv", 1e3 * opamp_terms["pair"]),
+        ("offset_degeneration_mv", 1e3 * opamp_terms["degeneration"]),
+        ("offset_mirror_mv", 1e3 * opamp_terms["mirror"]),
+        ("offset_dac_mv", 1e3 * opamp_terms["dac"]),
+        ("trim_unit_sigma_pct", 100 * mismatch.trim_unit),
+        ("comparator_sigma_mv", 1e3 * mismatch.comparator_offset),
+        ("resistor_unit_sigma_pct", 100 * mm.array_unit_sigma(kit, matched)),
+        ("ratio_sigma_pct", 100 * tm.ratio_sigma(mismatch.resistor_range)),
+        ("copy_sigma_pct", 100 * mismatch.copy),
+        ("copy_error_pct", 100 * (copy_ratio - 1)),
+        ("gain_factor", host_gain),
+        ("cal_worst_pct", 100 * cal_worst),
+        ("cal_worst_ua", 1e6 * cal_current),
+        ("cal_worst_range", cal_range),
+        ("cal_p99_worst_pct", 100 * np.percentile(cal_errors, 99)),
+    ] + [(f"cal_error_{RANGE_NAMES[k]}_pct", 100 * full_scale[k]) for k in range(8)] + [
+        ("match_seconds", match_done - started),
+        ("block_seconds", blocks_done - match_done),
         ("read_seconds", read_done - blocks_done),
+        ("model_seconds", model_done - read_done),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -7,7 +7,6 @@ from scipy import stats
 
 # ranges
 NOMINAL_OHMS = np.array([10e3, 50e3, 100e3, 200e3, 400e3, 600e3, 800e3, 1e6])
-UNITS = np.array([10, 2, 1, 2, 4, 6, 8, 10])
 BAND_LOW = np.array([20e-6, 10e-6, 5e-6, 2.5e-6, 1.6667e-6, 1.25e-6, 1e-6, 0.1e-6])
 BAND_HIGH = np.array([100e-6, 20e-6, 10e-6, 5e-6, 2.5e-6, 1.6667e-6, 1.25e-6, 1e-6])
 
@@ -18,20 +17,31 @@ BITS = 6
 # Resistances are measured with this drop across them, as the read bench does.
 REFERENCE_DROP = 0.1
 
+# gain calibration: the copy of IBIAS/5, read on 1 MOhm
+CAL_CURRENT = 1e-6
+CAL_RANGE = 7
+
 
 @dataclass
 class Mismatch:
     """One sigma of each random term, as fractions or volts."""
 
-    # Estimate of the op-amp's offset before trim, at the top of the 1.3 to 2 mV
-    # expected from its pair and mirror; the offset bench's mismatch run measures it.
-    opamp_offset: float = 2.0e-3
-    # estimate for one 1.2/48 um DAC unit
-    trim_unit: float = 0.0055
-    # estimate for lsdown's 32/2 um pair, referred through the compare gain
-    comparator_offset: float = 1.7e-3
-    # kit rhigh mismatch, 5 % over sqrt(area in um2) of a 2 x 141 um unit
-    resistor_unit: float = 0.05 / np.sqrt(2 * 141)
+    opamp_offset: float            # op-amp input offset at mid-code (V)
+    trim_unit: float               # one DAC unit's current
+    comparator_offset: float       # lsdown's input offset (V)
+    resistor_range: np.ndarray     # each range's resistance
+    copy: float = 0.0              # gain-calibration copy's current
+
+    def __post_init__(self):
+        self.resistor_range = np.broadcast_to(np.asarray(self.resistor_range, dtype=float), (8,))
+        values = np.concatenate([[self.opamp_offset, self.trim_unit, self.comparator_offset, self.copy],
+                                 self.resistor_range])
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise ValueError("a mismatch sigma is negative or not a number")
+
+    @classmethod
+    def none(cls):
+        return cls(0.0, 0.0, 0.0, np.zeros(8), 0.0)
 
 
 @dataclass
@@ -48,7 +58,8 @@ class CornerParameters:
     leakage_drop: np.ndarray       # drop of OUT and VOUT below VREF (V)
     leakage_current: np.ndarray    # into IIN from all eight ranges' open gates (A)
     noise_rms: float = 0.0         # input noise on 1 MOhm, 0.1 Hz to 1 kHz, estimated by .noise (A)
-    mismatch: Mismatch = field(default_factory=Mismatch)
+    copy_ratio: float = 1.0        # gain-calibration copy over CAL_CURRENT
+    mismatch: Mismatch = field(default_factory=Mismatch.none)
 
     def __post_init__(self):
         self.vos_trim = np.asarray(self.vos_trim, dtype=float)
@@ -69,11 +80,13 @@ class CornerParameters:
         values = np.concatenate([self.vos_trim, self.opamp_gain, self.resistance,
                                  self.resistance_full, self.leakage_current,
                                  [self.half_step, self.comparator_offset, self.compare_gain,
-                                  self.compare_shift, self.full_drop, self.noise_rms]])
+                                  self.compare_shift, self.full_drop, self.noise_rms,
+                                  self.copy_ratio]])
         if not np.all(np.isfinite(values)):
             raise ValueError("a corner parameter is not a number")
-        if np.any(self.opamp_gain <= 0) or np.any(self.resistance <= 0) or self.compare_gain <= 0:
-            raise ValueError("gain and resistance must be positive")
+        if (np.any(self.opamp_gain <= 0) or np.any(self.resistance <= 0) or self.compare_gain <= 0
+                or self.copy_ratio <= 0):
+            raise ValueError("gain, resistance and copy ratio must be positive")
 
 
 # trim curve
@@ -111,6 +124,11 @@ def bit_weights(vos_trim):
 
 
 # resistor array
+
+def ratio_sigma(resistor_range):
+    """Sigma of the 1 MOhm over 10 kOhm ratio, from the two ranges' own sigmas."""
+    return float(np.hypot(resistor_range[0], resistor_range[7]))
+
 
 def resistor_spread(resistance):
     """Largest deviation of a range's unit value from the mean unit, signed, as a fraction.
@@ -183,21 +201,57 @@ def resistance_at(params, k, drop):
     return params.resistance[k] + slope * (drop - REFERENCE_DROP)
 
 
-def read_error(params, current, k, residual, resistance_scale=1.0):
-    """Read error against the corner's resistance at REFERENCE_DROP, as a fraction.
+def output_drop(params, current, k, residual, resistance_scale=1.0):
+    """VREF - VOUT with current into IIN on range k.
 
-    VOUT = VREF - (I + I_leak) R + V_in, with the input V_in = residual + (I R)/A,
-    so the drop VREF - VOUT is compared with I R_ref.
+    VOUT = VREF - (I + I_leak) R + V_in, with the input V_in = residual + (I R)/A.
     """
-    if current <= 0:
-        raise ValueError("current must be positive")
-    reference = params.resistance[k]
-    nominal_drop = current * reference
+    nominal_drop = current * params.resistance[k]
     resistance = resistance_at(params, k, nominal_drop) * resistance_scale
     leakage = leakage_into_input(params, nominal_drop)
     input_voltage = residual + current * resistance / params.opamp_gain[k]
-    drop = (current + leakage) * resistance - input_voltage
+    return (current + leakage) * resistance - input_voltage
+
+
+def read_error(params, current, k, residual, resistance_scale=1.0, gain=None):
+    """Read error as a fraction, against the corner's resistance at REFERENCE_DROP or,
+    given the host's gain factor, against gain times the range's nominal value."""
+    if current <= 0:
+        raise ValueError("current must be positive")
+    if gain is None:
+        reference = params.resistance[k]
+    else:
+        reference = gain * NOMINAL_OHMS[k]
+    drop = output_drop(params, current, k, residual, resistance_scale)
     return drop / (current * reference) - 1
+
+
+def gain_factor(params, residual, resistance_scale=1.0, copy_ratio=None, sensor=0.0):
+    """The host's one gain factor: the drop on 1 MOhm with the copy on, less the drop
+    with it off, over CAL_CURRENT times 1 MOhm. The difference takes out the residual,
+    VREF and a steady sensor current.
+    """
+    if copy_ratio is None:
+        copy_ratio = params.copy_ratio
+    if copy_ratio <= 0 or sensor < 0:
+        raise ValueError("the copy must source current and the sensor cannot be negative")
+    on = output_drop(params, sensor + CAL_CURRENT * copy_ratio, CAL_RANGE, residual, resistance_scale)
+    off = output_drop(params, sensor, CAL_RANGE, residual, resistance_scale)
+    return (on - off) / (CAL_CURRENT * NOMINAL_OHMS[CAL_RANGE])
+
+
+def full_scale_errors(params, residual, gain, resistance_scale=np.ones(8)):
+    """Each range's full-scale transimpedance against gain times nominal, as fractions.
+
+    The host takes each reading as a difference from the range's zero-current
+    reading, so the residual drops out.
+    """
+    errors = np.empty(8)
+    for k in range(8):
+        span = (output_drop(params, BAND_HIGH[k], k, residual, resistance_scale[k])
+                - output_drop(params, 0.0, k, residual, resistance_scale[k]))
+        errors[k] = span / (gain * NOMINAL_OHMS[k] * BAND_HIGH[k]) - 1
+    return errors
 
 
 def read_points():
@@ -208,8 +262,11 @@ def read_points():
     return np.array(sorted(points))
 
 
-def worst_read_error(params, residual, resistance_scale=np.ones(8), noise_sigmas=3.0):
+def worst_read_error(params, residual, resistance_scale=np.ones(8), noise_sigmas=3.0, gain=None):
     """Largest |error| over 0.1 to 100 uA with auto-ranging, and where it falls.
+
+    With a gain factor the error is taken against gain times nominal, as the host
+    reads after the one-point calibration.
 
     Noise adds noise_sigmas times its rms over the current read. The rms comes from
     .noise of the closed loop, so for a clocked part it is an estimate. The 1 MOhm
@@ -219,7 +276,7 @@ def worst_read_error(params, residual, resistance_scale=np.ones(8), noise_sigmas
     worst, where = -1.0, None
     for current in read_points():
         k = select_range(current)
-        error = read_error(params, current, k, residual, resistance_scale[k])
+        error = read_error(params, current, k, residual, resistance_scale[k], gain)
         error = abs(error) + noise_sigmas * params.noise_rms / current
         if error > worst:
             worst, where = error, (current, k)
@@ -228,8 +285,12 @@ def worst_read_error(params, residual, resistance_scale=np.ones(8), noise_sigmas
 
 # yield
 
-def yield_estimate(params, samples=2000, seed=1, limit=0.01):
-    """Share of parts whose worst read error stays within the limit, and each part's worst error."""
+def yield_estimate(params, samples=2000, seed=1, limit=0.01, calibrated=False):
+    """Share of parts whose worst read error stays within the limit, and each part's worst error.
+
+    Calibrated, each part is read against the absolute nominal values after its own
+    one-point gain calibration on 1 MOhm. Both ways draw the same parts for a seed.
+    """
     rng = np.random.default_rng(seed)
     mismatch = params.mismatch
     weights, _ = bit_weights(params.vos_trim)
@@ -242,14 +303,18 @@ def yield_estimate(params, samples=2000, seed=1, limit=0.01):
         bit_error = rng.normal(0, mismatch.trim_unit / np.sqrt(units_per_bit))
         half_error = rng.normal(0, mismatch.trim_unit)
         comparator = params.comparator_offset + rng.normal(0, mismatch.comparator_offset)
-        resistor = 1 + rng.normal(0, mismatch.resistor_unit / np.sqrt(UNITS))
+        resistor = 1 + rng.normal(0, mismatch.resistor_range)
+        copy = params.copy_ratio * (1 + rng.normal(0, mismatch.copy))
 
         vos = params.vos_trim + offset + bits @ (weights * bit_error)
         half_step = params.half_step * (1 + half_error)
         threshold = decision_threshold(comparator, params.compare_gain, params.compare_shift)
         code, _ = successive_approximation(vos, half_step, threshold)
         sample = replace(params, vos_trim=vos)
-        worst[n], _ = worst_read_error(sample, vos[code], resistor)
+        gain = None
+        if calibrated:
+            gain = gain_factor(sample, vos[code], resistor[CAL_RANGE], copy)
+        worst[n], _ = worst_read_error(sample, vos[code], resistor, gain=gain)
     return np.mean(worst <= limit), worst
 
 
