@@ -1,14 +1,18 @@
-Calibration from power-up, RANGE held at 111
+Calibration from power-up, RANGE held at 111 and GAIN_CAL held high throughout
 .include ../circuits/tia.spice
 .include pins.inc
 .include ctrl.inc
 .param vdd=3.3 vddd=1.2
+* KLU runs this transient about a fifth faster than Sparse, with the same results
+.options klu
 
 * reset released at 20 us, 1 MOhm selected
 vrst rst_src 0 pwl(0 0 20u 0 20.005u {vddd})
 vr2 r2_src 0 pwl(0 0 10u {vddd})
 vr1 r1_src 0 pwl(0 0 10u {vddd})
 vr0 r0_src 0 pwl(0 0 10u {vddd})
+* A GAIN_CAL level held through reset and calibration must leave the source off.
+vgc gc_src 0 pwl(0 0 10u {vddd})
 isens 0 iin dc 0
 
 .control
@@ -18,10 +22,13 @@ meas tran tdone when v(cal_done)=0.6 rise=1
 let vdiff = v(iin) - v(vref)
 meas tran vres avg vdiff from=119u to=120u
 meas tran idda avg i(vdda) from=112u to=120u
+let drops = v(vref) - v(vout)
+meas tran held avg drops from=119u to=120u
 let done_us = (tdone - 20u)*1e6
 let residual_mv = abs(vres)*1000
 let residual_signed_mv = vres*1000
 let idd_ua = -idda*1e6
+let held_drop_mv = held*1000
 let code = 0
 let weight = 32
 foreach bit trim5 trim4 trim3 trim2 trim1 trim0
@@ -31,6 +38,6 @@ foreach bit trim5 trim4 trim3 trim2 trim1 trim0
   end
   let weight = weight/2
 end
-print done_us residual_mv residual_signed_mv idd_ua code
+print done_us residual_mv residual_signed_mv idd_ua code held_drop_mv
 .endc
 .end

@@ -13,7 +13,7 @@ isens 0 iin dc 0
 * first guess (guess.inc) hold here as in the loop bench
 xtia vdda vddd 0 iin vref ibias vout out out cmp ISO PARK TIE FOL CMP_EN CAL_HALF
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FORCE7 FORCE6 FORCE5 FORCE4 FORCE3 FORCE2 FORCE1 FORCE0
-+ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 tia_open
++ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 GCAL tia_open
 ccmp cmp 0 5f
 
 * The op starts at zero current with IIN, OUT and VOUT on VREF; each sweep step then starts from

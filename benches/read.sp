@@ -3,6 +3,8 @@ Reading after calibration on all eight ranges, at the ends of each range's band
 .include pins.inc
 .include ctrl.inc
 .param vdd=3.3 vddd=1.2
+* KLU runs this transient about a fifth faster than Sparse, with the same results
+.options klu
 
 * The host's sequence: calibrate with RANGE at 111, then walk up the current, stepping one range down at each band edge.
 vrst rst_src 0 pwl(0 0 20u 0 20.005u {vddd})
@@ -10,6 +12,7 @@ vr2 r2_src 0 pwl(0 0 10u {vddd} 600u {vddd} 600.005u 0)
 vr1 r1_src 0 pwl(0 0 10u {vddd} 360u {vddd} 360.005u 0 600u 0 600.005u {vddd} 760u {vddd} 760.005u 0)
 vr0 r0_src 0 pwl(0 0 10u {vddd} 240u {vddd} 240.005u 0 360u 0 360.005u {vddd} 480u {vddd} 480.005u 0
 + 600u 0 600.005u {vddd} 680u {vddd} 680.005u 0 760u 0 760.005u {vddd} 840u {vddd} 840.005u 0)
+vgc gc_src 0 dc 0
 isens 0 iin pwl(0 0 120u 0 121u 0.1u 180u 0.1u 181u 1u 300u 1u 301u 1.25u 420u 1.25u 421u 1.6667u
 + 540u 1.6667u 541u 2.5u 640u 2.5u 641u 5u 720u 5u 721u 10u 800u 10u 801u 20u 880u 20u 881u 100u)
 

@@ -1,6 +1,6 @@
 * Static logic levels for the macro's control pins, set by parameters
-* trim code, range, and the mode bits: iso park tie fol cmp_en cal_half
-.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0
+* trim code, range, the mode bits (iso park tie fol cmp_en cal_half) and the gain-calibration source
+.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0 gcal=0
 .param frc=1 sns=1
 vsiso siso 0 {vddd*iso}
 vspark spark 0 {vddd*park}
@@ -8,28 +8,32 @@ vstie stie 0 {vddd*tie}
 vsfol sfol 0 {vddd*fol}
 vscmpe scmpe 0 {vddd*cmpen}
 vscalh scalh 0 {vddd*calh}
+vsgcal sgcal 0 {vddd*gcal}
 vst5 st5 0 {vddd*(floor(code/32)%2)}
 vst4 st4 0 {vddd*(floor(code/16)%2)}
 vst3 st3 0 {vddd*(floor(code/8)%2)}
 vst2 st2 0 {vddd*(floor(code/4)%2)}
 vst1 st1 0 {vddd*(floor(code/2)%2)}
 vst0 st0 0 {vddd*(code%2)}
-vsf7 sf7 0 {vddd*frc*(rng==7)}
-vsf6 sf6 0 {vddd*frc*(rng==6)}
-vsf5 sf5 0 {vddd*frc*(rng==5)}
-vsf4 sf4 0 {vddd*frc*(rng==4)}
-vsf3 sf3 0 {vddd*frc*(rng==3)}
-vsf2 sf2 0 {vddd*frc*(rng==2)}
-vsf1 sf1 0 {vddd*frc*(rng==1)}
-vsf0 sf0 0 {vddd*frc*(rng==0)}
-vss7 ss7 0 {vddd*sns*(rng==7)}
-vss6 ss6 0 {vddd*sns*(rng==6)}
-vss5 ss5 0 {vddd*sns*(rng==5)}
-vss4 ss4 0 {vddd*sns*(rng==4)}
-vss3 ss3 0 {vddd*sns*(rng==3)}
-vss2 ss2 0 {vddd*sns*(rng==2)}
-vss1 ss1 0 {vddd*sns*(rng==1)}
-vss0 ss0 0 {vddd*sns*(rng==0)}
+* The range levels follow the node RNGV, which a DC sweep of vrng can step through the ranges;
+* range 7 also holds above it.
+vrng rngv 0 {rng}
+bsf7 sf7 0 v = {vddd*frc} * (v(rngv) > 6.5)
+bsf6 sf6 0 v = {vddd*frc} * (abs(v(rngv) - 6) < 0.5)
+bsf5 sf5 0 v = {vddd*frc} * (abs(v(rngv) - 5) < 0.5)
+bsf4 sf4 0 v = {vddd*frc} * (abs(v(rngv) - 4) < 0.5)
+bsf3 sf3 0 v = {vddd*frc} * (abs(v(rngv) - 3) < 0.5)
+bsf2 sf2 0 v = {vddd*frc} * (abs(v(rngv) - 2) < 0.5)
+bsf1 sf1 0 v = {vddd*frc} * (abs(v(rngv) - 1) < 0.5)
+bsf0 sf0 0 v = {vddd*frc} * (abs(v(rngv) - 0) < 0.5)
+bss7 ss7 0 v = {vddd*sns} * (v(rngv) > 6.5)
+bss6 ss6 0 v = {vddd*sns} * (abs(v(rngv) - 6) < 0.5)
+bss5 ss5 0 v = {vddd*sns} * (abs(v(rngv) - 5) < 0.5)
+bss4 ss4 0 v = {vddd*sns} * (abs(v(rngv) - 4) < 0.5)
+bss3 ss3 0 v = {vddd*sns} * (abs(v(rngv) - 3) < 0.5)
+bss2 ss2 0 v = {vddd*sns} * (abs(v(rngv) - 2) < 0.5)
+bss1 ss1 0 v = {vddd*sns} * (abs(v(rngv) - 1) < 0.5)
+bss0 ss0 0 v = {vddd*sns} * (abs(v(rngv) - 0) < 0.5)
 
 * 100 Ohm of source impedance on every pin
 riso siso ISO 100
@@ -38,6 +42,7 @@ rtie stie TIE 100
 rfol sfol FOL 100
 rcmpe scmpe CMP_EN 100
 rcalh scalh CAL_HALF 100
+rgcal sgcal GCAL 100
 rt5 st5 TRIM5 100
 rt4 st4 TRIM4 100
 rt3 st3 TRIM3 100

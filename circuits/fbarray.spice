@@ -3,6 +3,8 @@
 
 * Every range uses the same 2 um x 141 um unit (99.96 kOhm at tt, 27 C, with
 * contacts), so sheet shift and the mismatch mean cancel in every ratio.
+* No range has fewer than four units, so that each stays within 0.15 % sigma
+* of the 1 MOhm range on which the gain is calibrated.
 * Each Cf has its top plate on IIN, so the summing node sees no bottom-plate
 * parasitic. Plates are square and at most 70 um a side.
 
@@ -24,21 +26,36 @@ XC0_4 IIN RE0 cap_cmim w=69.85u l=69.85u $ 44 pF in six plates
 XC0_5 IIN RE0 cap_cmim w=69.85u l=69.85u $ 44 pF in six plates
 XC0_6 IIN RE0 cap_cmim w=69.85u l=69.85u $ 44 pF in six plates
 
-* 50k, range 1
-XR1_1 IIN RE1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
-XR1_2 IIN RE1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+* 50k, range 1, four strings of two
+XR1_1 IIN R1_1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR1_2 R1_1 RE1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR1_3 IIN R1_2 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR1_4 R1_2 RE1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR1_5 IIN R1_3 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR1_6 R1_3 RE1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR1_7 IIN R1_4 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR1_8 R1_4 RE1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
 XC1_1 IIN RE1 cap_cmim w=66.6u l=66.6u $ 20 pF in three plates
 XC1_2 IIN RE1 cap_cmim w=66.6u l=66.6u $ 20 pF in three plates
 XC1_3 IIN RE1 cap_cmim w=66.6u l=66.6u $ 20 pF in three plates
 
-* 100k, range 2
-XR2_1 IIN RE2 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+* 100k, range 2, two strings of two
+XR2_1 IIN R2_A VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR2_2 R2_A RE2 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR2_3 IIN R2_B VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR2_4 R2_B RE2 VSS rhigh w=2u l=141u b=0 m=1 $ unit
 XC2_1 IIN RE2 cap_cmim w=68.25u l=68.25u $ 14 pF in two plates
 XC2_2 IIN RE2 cap_cmim w=68.25u l=68.25u $ 14 pF in two plates
 
-* 200k, range 3
-XR3_1 IIN R3_1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
-XR3_2 R3_1 RE3 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+* 200k, range 3, two strings of four
+XR3_1 IIN R3_A1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR3_2 R3_A1 R3_A2 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR3_3 R3_A2 R3_A3 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR3_4 R3_A3 RE3 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR3_5 IIN R3_B1 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR3_6 R3_B1 R3_B2 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR3_7 R3_B2 R3_B3 VSS rhigh w=2u l=141u b=0 m=1 $ unit
+XR3_8 R3_B3 RE3 VSS rhigh w=2u l=141u b=0 m=1 $ unit
 XC3_1 IIN RE3 cap_cmim w=57.7u l=57.7u $ 10 pF in two plates
 XC3_2 IIN RE3 cap_cmim w=57.7u l=57.7u $ 10 pF in two plates
 

@@ -2,7 +2,7 @@
 .subckt lsdown VDDA VDDD VSS INP INN VBN EN EN_B OUT
 
 * Input pair and mirror load, large gates for a low offset
-XM1 MIRROR INP TAIL VSS sg13_hv_nmos w=32u l=2u ng=4 $ 1.7 mV sigma, weak inversion
+XM1 MIRROR INP TAIL VSS sg13_hv_nmos w=32u l=2u ng=4 $ 1.5 mV sigma by the kit's mismatch parameters
 XM2 GAIN INN TAIL VSS sg13_hv_nmos w=32u l=2u ng=4 $ matched to XM1
 XM3 MIRROR MIRROR VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 $ small, its pole sets the delay
 XM4 GAIN MIRROR VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 $ matched to XM3

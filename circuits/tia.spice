@@ -4,10 +4,11 @@
 * (the core's output) and OUTL (the force gates and the comparator). tia joins the two by port mapping alone.
 .subckt tia_open VDDA VDDD VSS IIN VREF IBIAS VOUT OUTC OUTL CMP ISO PARK TIE FOL CMP_EN CAL_HALF
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FORCE7 FORCE6 FORCE5 FORCE4 FORCE3 FORCE2 FORCE1 FORCE0
-+ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0
++ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 GCAL
 
-* bias and op-amp core
-xbias VDDA VSS IBIAS vbp vbpc vbn vbnc bias
+* IBIAS input mirror and gain-calibration source, bias and op-amp core
+xgcal VDDA VSS IBIAS feed IIN VREF gch gch_b gaincal
+xbias VDDA VSS feed vbp vbpc vbn vbnc bias
 xcore VDDA VSS IIN VREF OUTC vbp vbpc t5 t4 t3 t2 t1 t0 t5_b t4_b t3_b t2_b t1_b t0_b
 + calh calh_b isoh parkh tieh folh folh_b core
 
@@ -34,6 +35,8 @@ xbcmpe cmpe_l CMP_EN VDDD VSS sg13g2_buf_2
 xlcmpe VDDA VDDD VSS cmpe_l cmpe cmpe_b lsup
 xbcalh calh_l CAL_HALF VDDD VSS sg13g2_buf_2
 xlcalh VDDA VDDD VSS calh_l calh calh_b lsup
+xbgc gc_l GCAL VDDD VSS sg13g2_buf_2
+xlgc VDDA VDDD VSS gc_l gch gch_b lsup
 
 xbt5 t5_l TRIM5 VDDD VSS sg13g2_buf_2
 xlt5 VDDA VDDD VSS t5_l t5 t5_b lsup
@@ -110,6 +113,8 @@ xwfol folh VSS cparasitic c=10f
 xwfolb folh_b VSS cparasitic c=10f
 xwcalh calh VSS cparasitic c=10f
 xwcalhb calh_b VSS cparasitic c=10f
+xwgc gch VSS cparasitic c=10f
+xwgcb gch_b VSS cparasitic c=10f
 xwf0 f0 VSS cparasitic c=10f
 xwf1 f1 VSS cparasitic c=10f
 xwf2 f2 VSS cparasitic c=10f
@@ -130,10 +135,10 @@ xws7 s7 VSS cparasitic c=10f
 
 .subckt tia VDDA VDDD VSS IIN VREF IBIAS VOUT CMP ISO PARK TIE FOL CMP_EN CAL_HALF
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FORCE7 FORCE6 FORCE5 FORCE4 FORCE3 FORCE2 FORCE1 FORCE0
-+ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0
++ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 GCAL
 xopen VDDA VDDD VSS IIN VREF IBIAS VOUT OUT OUT CMP ISO PARK TIE FOL CMP_EN CAL_HALF
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FORCE7 FORCE6 FORCE5 FORCE4 FORCE3 FORCE2 FORCE1 FORCE0
-+ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 tia_open
++ SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 GCAL tia_open
 .ends tia
 
 .include "bias.spice"
@@ -142,3 +147,4 @@ xopen VDDA VDDD VSS IIN VREF IBIAS VOUT OUT OUT CMP ISO PARK TIE FOL CMP_EN CAL_
 .include "rangesel.spice"
 .include "lsup.spice"
 .include "lsdown.spice"
+.include "gaincal.spice"

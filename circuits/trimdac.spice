@@ -16,7 +16,7 @@ XNB bank nref VSS VSS sg13_hv_nmos w=4u l=8u
 * power-up, and with less the bank node is still settling at the first decision.
 XPB bank bank VDDA VDDA sg13_hv_pmos w=158.4u l=48u ng=132
 
-* binary sources, 1.2u/48u units in weak inversion keep sigma(I) near 0.55 %
+* binary sources, 1.2u/48u units in moderate inversion (gm/I near 11) keep sigma(I) near 0.7 %
 XU5 u5 bank VDDA VDDA sg13_hv_pmos w=38.4u l=48u ng=32
 XU4 u4 bank VDDA VDDA sg13_hv_pmos w=19.2u l=48u ng=16
 XU3 u3 bank VDDA VDDA sg13_hv_pmos w=9.6u l=48u ng=8

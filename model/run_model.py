@@ -194,6 +194,8 @@ def compare_deck(env, vdd, vddd, codes):
 
 def loop_deck(env, vdd):
     text = preamble(env, "Closed loop on every range: input error against output, and noise on 1 MOhm")
+    # ngspice runs .noise only with its Sparse solver, not with KLU
+    text += ".options sparse\n"
     text += BIAS
     text += "isens 0 iin dc 0 ac 1\n"
     text += "ciin iin 0 100p\n"
@@ -371,15 +373,17 @@ def read_deck(env, folder, vddd):
         raise SystemExit("model: the logic's d_cosim line was not found")
 
     text = preamble(env, "Calibration from power-up, then 0.1 uA on 1 MOhm")
+    # KLU runs this transient about a fifth faster than Sparse, with the same results
+    text += ".options klu\n"
     text += top_netlist() + pins + control
     text += f"""
-* reset released at 20 us, RANGE held at 111, 0.1 uA from 120 us
+* reset released at 20 us, RANGE held at 111; CAL_DONE rises at 82 us, and 0.1 uA flows from 90 us
 vrst rst_src 0 pwl(0 0 20u 0 20.005u {{vddd}})
 vr2 r2_src 0 pwl(0 0 10u {{vddd}})
 vr1 r1_src 0 pwl(0 0 10u {{vddd}})
 vr0 r0_src 0 pwl(0 0 10u {{vddd}})
 vgc gc_src 0 dc 0
-isens 0 iin pwl(0 0 120u 0 121u {READ_CURRENT:g})
+isens 0 iin pwl(0 0 90u 0 91u {READ_CURRENT:g})
 
 * 1 MOhm at this corner, 0.1 V across it with its sensor end at VREF
 vrx iinx 0 dc {{vdd/2}}
@@ -389,18 +393,18 @@ vrx7 rx7 0 dc {{vdd/2-0.1}}
 .control
 save v(iin) v(vref) v(vout) v(cal_done) i(vrx7) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * the cal bench's 100 ns print step, which also caps the time step
-tran 100n 181u
+tran 100n 151u
 meas tran current7 find i(vrx7) at=110u
 let vdiff = v(iin) - v(vref)
 let drops = v(vref) - v(vout)
-meas tran vres avg vdiff from=119u to=120u
-meas tran drop avg drops from=178u to=180u
+meas tran vres avg vdiff from=88u to=89u
+meas tran drop avg drops from=148u to=150u
 let transistor_residual_mv = vres*1000
 let transistor_error_pct = (drop/({READ_CURRENT:g}*0.1/current7) - 1)*100
 let transistor_code = 0
 let weight = 32
 foreach bit trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level find v($bit) at=120u
+  meas tran level find v($bit) at=89u
   if level > {vddd / 2:g}
     let transistor_code = transistor_code + weight
   end
