@@ -3,7 +3,7 @@ One-point gain calibration on 1 MOhm, then every range at full scale against the
 .include pins.inc
 .include static.inc
 .param vdd=3.3 vddd=1.2
-.param code=32 rng=7 ramp=0 gcal=0
+.param code=32 rng=7 ramp=0 gcal=0 gcal_rise=2u
 
 * Static controls of a read (static.inc), the trim at mid-code. The host's readings are
 * VREF - VOUT, and each is taken as a difference from the zero-current reading of the
@@ -24,52 +24,52 @@ ccmp cmp 0 5f
 * later plot can read and write them.
 save v(vout) v(vref)
 let gain = 0
-let zero_cal = 0
 let errors = vector(8)
 
-* the host's calibration on 1 MOhm: GAIN_CAL low, then high, at zero sensor current
-op
-let zero_cal = v(vref) - v(vout)
-alterparam gcal = 1
-reset
-op
-let gain = (v(vref) - v(vout) - zero_cal) / (1u * 1meg)
-echo "gain: factor $&gain"
-alterparam gcal = 0
+* the host's calibration on 1 MOhm at zero sensor current: GAIN_CAL low at the op, then high from
+* 2 us; a transient carries the shifter's latch over, where a new op can fail at ff and -20 C
+tran 100n 60u
+let drop = v(vref) - v(vout)
+meas tran zero_cal avg drop from=1u to=2u
+meas tran with_cal avg drop from=58u to=60u
+meas tran spread pp drop from=55u to=60u
+let gain = (with_cal - zero_cal) / (1u * 1meg)
+echo "gain: factor $&gain, settled to $&spread V over the last 5 us"
 
-* every range from zero to full scale, its reading against the corrected nominal
+* every range from zero to full scale in four steps, each starting from the last, and its reading
+* against the corrected nominal
 alterparam rng = 0
 reset
-dc isens 0 100u 100u
-let errors[0] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 10k * 100u) - 1)
+dc isens 0 100u 25u
+let errors[0] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 10k * 100u) - 1)
 alterparam rng = 1
 reset
-dc isens 0 20u 20u
-let errors[1] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 50k * 20u) - 1)
+dc isens 0 20u 5u
+let errors[1] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 50k * 20u) - 1)
 alterparam rng = 2
 reset
-dc isens 0 10u 10u
-let errors[2] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 100k * 10u) - 1)
+dc isens 0 10u 2.5u
+let errors[2] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 100k * 10u) - 1)
 alterparam rng = 3
 reset
-dc isens 0 5u 5u
-let errors[3] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 200k * 5u) - 1)
+dc isens 0 5u 1.25u
+let errors[3] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 200k * 5u) - 1)
 alterparam rng = 4
 reset
-dc isens 0 2.5u 2.5u
-let errors[4] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 400k * 2.5u) - 1)
+dc isens 0 2.5u 0.625u
+let errors[4] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 400k * 2.5u) - 1)
 alterparam rng = 5
 reset
-dc isens 0 1.666667u 1.666667u
-let errors[5] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 600k * 1.666667u) - 1)
+dc isens 0 1.666667u 0.4166667u
+let errors[5] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 600k * 1.666667u) - 1)
 alterparam rng = 6
 reset
-dc isens 0 1.25u 1.25u
-let errors[6] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 800k * 1.25u) - 1)
+dc isens 0 1.25u 0.3125u
+let errors[6] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 800k * 1.25u) - 1)
 alterparam rng = 7
 reset
-dc isens 0 1u 1u
-let errors[7] = 100 * ((v(vref)[1] - v(vout)[1] - v(vref)[0] + v(vout)[0]) / (gain * 1meg * 1u) - 1)
+dc isens 0 1u 0.25u
+let errors[7] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 1meg * 1u) - 1)
 
 let error_10k_pct = errors[0]
 let error_50k_pct = errors[1]

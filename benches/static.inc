@@ -1,6 +1,7 @@
 * Static logic levels for the macro's control pins, set by parameters
-* trim code, range, the mode bits (iso park tie fol cmp_en cal_half) and the gain-calibration source
-.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0 gcal=0
+* trim code, range, the mode bits (iso park tie fol cmp_en cal_half) and the gain-calibration source,
+* which a transient can raise at gcal_rise
+.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0 gcal=0 gcal_rise=1
 .param frc=1 sns=1
 vsiso siso 0 {vddd*iso}
 vspark spark 0 {vddd*park}
@@ -8,7 +9,7 @@ vstie stie 0 {vddd*tie}
 vsfol sfol 0 {vddd*fol}
 vscmpe scmpe 0 {vddd*cmpen}
 vscalh scalh 0 {vddd*calh}
-vsgcal sgcal 0 {vddd*gcal}
+vsgcal sgcal 0 dc {vddd*gcal} pwl(0 {vddd*gcal} {gcal_rise} {vddd*gcal} {gcal_rise+5n} {vddd})
 vst5 st5 0 {vddd*(floor(code/32)%2)}
 vst4 st4 0 {vddd*(floor(code/16)%2)}
 vst3 st3 0 {vddd*(floor(code/8)%2)}

@@ -1,0 +1,9 @@
+# Gain bench: the op with GAIN_CAL high fails at ff, 3.0 V, -20 C
+
+## What failed
+
+The first gain bench took the host's two readings on 1 MOhm as two operating points, the second after `alterparam gcal = 1` and a reset, and read every range from an op at zero current to full scale in one DC step. In `make crossings` at ff, 3.0 V, -20 C with bcs, the op with GAIN_CAL high failed dynamic gmin, true gmin and source stepping, fell back to a transient op and failed there too, and the full-scale step on 10 kOhm failed in the same way. The run hit its time-out. The circuit itself is not at fault: the same state is reached in a transient.
+
+## Fix
+
+The bench now raises GAIN_CAL at 2 us in a 60 us transient from the op with GAIN_CAL low (static.inc gives the pin a rise time, gcal_rise, which every other bench leaves at 1 s), so the shifter's latch flips in time as it does on the chip. It also prints how far the reading still moves over the last 5 us (0.28 uV at tt). Each range goes to full scale in four DC steps, each starting from the last. At that crossing the bench then gave 0.031 to 0.036 % on every range, and at tt the same figures as before to 1e-5 %.
