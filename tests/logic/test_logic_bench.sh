@@ -22,15 +22,32 @@ run_copy() {
     > "$work/$name/figures.txt" 2> "$work/$name/stderr.txt"
 }
 
-# expect a kind of check (or the reset test) to fail on a copy
+# expect a kind of check (or the reset test) to fail on a copy; the copies run side by side,
+# as many at once as there are cores, and report() lists them in order
+names=()
 expect() {
   local name=$1 pattern=$2; shift 2
-  if run_copy "$name" "$@" && grep -qE "$pattern" "$work/$name/figures.txt" "$work/$name/tb_tia_ctrl.log"; then
-    echo "caught: $name"
-  else
-    echo "missed: $name"
-    misses=$((misses + 1))
-  fi
+  names+=("$name")
+  (
+    if run_copy "$name" "$@" && grep -qE "$pattern" "$work/$name/figures.txt" "$work/$name/tb_tia_ctrl.log"; then
+      echo caught > "$work/$name.verdict"
+    else
+      echo missed > "$work/$name.verdict"
+    fi
+  ) &
+  while [ "$(jobs -rp | wc -l)" -ge "$(nproc)" ]; do
+    wait -n
+  done
+}
+
+report() {
+  local name verdict
+  wait
+  for name in "${names[@]}"; do
+    verdict=$(cat "$work/$name.verdict" 2>/dev/null || echo missed)
+    echo "$verdict: $name"
+    [ "$verdict" = caught ] || misses=$((misses + 1))
+  done
 }
 
 caught_by() { echo "^kind $1 failed [1-9]"; }
@@ -76,6 +93,7 @@ expect gain_cal_on_not_reset '^reset_unknowns = [1-9]' \
   -e 's/if (!reset_sync_n) gain_cal_on <= 1.b0;/if (!reset_sync_n) gain_cal_on <= gain_cal_on;/'
 expect range_forced_in_gain_cal "$(caught_by range_decode)" \
   -e 's/if (cal_done) selected <= range_sync;/if (cal_done) selected <= gain_cal_on ? 3'"'"'d2 : range_sync;/'
+report
 
 # the bench must stop on a missing or garbled case list
 for list in missing garbled; do
