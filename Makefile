@@ -11,7 +11,7 @@ RTL := rtl/tia_ctrl_cosim.sv rtl/tia_ctrl.sv
 VVP := build/rtl/tia_ctrl.vvp
 GDS := build/gds/core.gds
 
-.PHONY: all rtl layout plots typical sim crossings test signoff clean
+.PHONY: all rtl layout plots characterise typical sim crossings test signoff clean
 
 all: typical
 
@@ -26,9 +26,14 @@ layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON_EXE) layout/core.py $(GDS)
 
-# Committed pictures, each named with its generator in doc/plots.md
-plots: layout
+# Committed pictures, each named with its generator in doc/plots.md, from benches run in build/plots
+plots: $(VVP) layout
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+	python3 scripts/plots.py -j $(JOBS)
+
+# Datasheet figures that no row holds, into doc/characterisation.md, from benches run in build/characterise
+characterise: $(VVP) layout
+	python3 scripts/characterise.py -j $(JOBS)
 
 # Calibration from power-up and a read on every range, at the typical corner
 typical: $(VVP) layout
@@ -48,7 +53,7 @@ crossings: $(VVP) layout
 test: $(VVP)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . || echo none
-	python3 -m pytest -q model tests/layout tests/loop flow
+	python3 -m pytest -q model tests/layout tests/loop tests/plots flow
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
 

@@ -14,10 +14,12 @@ loop gain prints a failing margin, as does any missing or garbled file.
 
 Full scale is 1 V over the range's nominal resistance. Run by signoff as a command bench, with
 $SIGNOFF_HEADER (models, corner, vdd and vddd), $SIGNOFF_NETLIST (the cells, the core extracted)
-and $SIGNOFF_DIR (the run folder) set.
+and $SIGNOFF_DIR (the run folder) set. With TIA_SENSOR_CAP set (such as 500p), that value replaces
+the 100 pF sensor capacitance of pins.inc, as in the sweep of scripts/characterise.py.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,7 +38,10 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit("loop: not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
+    cap = os.environ.get("TIA_SENSOR_CAP", "").strip()
+    if cap and not re.fullmatch(r"\d+(\.\d*)?(e[+-]?\d+)?[fpnu]?", cap, re.IGNORECASE):
+        raise SystemExit(f"loop: TIA_SENSOR_CAP '{cap}' is not a capacitance such as 500p")
+    return {name: os.environ[name] for name in names} | {"TIA_SENSOR_CAP": cap}
 
 
 def circuit(env, title, rng, isig, extra):
@@ -48,7 +53,8 @@ def circuit(env, title, rng, isig, extra):
             + top_netlist() +
             f".include {ROOT}/benches/pins.inc\n"
             f".include {ROOT}/benches/static.inc\n"
-            f".param code=32 rng={rng} isig={isig:.6e} ramp=0\n"
+            f".param code=32 rng={rng} isig={isig:.6e} ramp=0"
+            + (f" csens={env['TIA_SENSOR_CAP']}" if env["TIA_SENSOR_CAP"] else "") + "\n"
             f".include {ROOT}/benches/loop.inc\n"
             f"{extra}\n")
 

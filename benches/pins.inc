@@ -13,5 +13,6 @@ ibias vdda ibias dc {5u*(1-ramp)} pwl(0 {5u*(1-ramp)} 10u 5u)
 ribias ibias 0 1g
 
 * sensor node and ADC input
-csens iin 0 100p
+.param csens=100p
+csens iin 0 {csens}
 cload vout 0 2p
