@@ -12,6 +12,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings import commit  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from run_model import ngspice_failed  # noqa: E402
@@ -52,14 +55,6 @@ def spice_number(text, where):
     if not match:
         raise Failed(f"{where}: '{text}' is not a SPICE number")
     return number(match[1], where) * SUFFIX.get(match[2], 1.0)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def corner_conditions():

@@ -10,4 +10,6 @@ The bench now raises GAIN_CAL at 2 us in a 60 us transient from the op with GAIN
 
 ## Second failure: time-outs in CI
 
-The CI run of commit 1437078 then lost the gain bench at slow and in 2 of its 20 mismatch samples at tt and 3.0 V: on 100 kOhm, the first of the ranges built as parallel strings, the op at zero current failed gmin and source stepping and the run passed its 5 minute limit in the transient op that followed. The first guess (benches/guess.inc) held every resistor end on VREF but left the inner nodes of the strings at zero. It now puts them on VREF too, and the bench may take 10 minutes, since a healthy run took 120 to 200 s while eight ran at once. A rerun of tt, slow and fast with 20 mismatch samples at each then measured every corner and all 20 samples at tt and at fast. At ss, 3.0 V, -20 C, which CI does not run in mismatch, 2 of 20 samples still passed 5 minutes, so the bench's operating point stays weak there.
+The CI run of commit 1437078 then lost the gain bench at slow and in 2 of its 20 mismatch samples at tt and 3.0 V: on 100 kOhm, the first of the ranges built as parallel strings, the op at zero current failed gmin and source stepping and the run passed its 5 minute limit in the transient op that followed. The first guess (benches/guess.inc) held every resistor end on VREF but left the inner nodes of the strings at zero. It now puts the inner nodes of the three ranges built of parallel strings (50k, 100k, 200k) on VREF too, and the bench may take 10 minutes, since a healthy run took 120 to 200 s while eight ran at once. With node sets on the inner nodes of every string, a rerun of tt, slow and fast with 20 mismatch samples at each measured every corner and all 20 samples at tt and at fast. At ss, 3.0 V, -20 C, which CI does not run in mismatch, 2 of 20 samples still passed 5 minutes, so the bench's operating point stays weak there.
+
+The next CI run (commit 3fa4e77) passed every row, but the planted fault nine_units, which takes one unit out of the 1 MOhm string, then stopped the ratio bench: ngspice refuses a node set on a node inside a subcircuit that does not exist, with a syntax error. The series strings had converged without inner node sets, so only the three parallel-string ranges keep them.
