@@ -5,7 +5,8 @@ The plan of the macro was reviewed before any circuit existed, and again later b
 and the specification. Each finding below names the case that fails, how serious it is, what was
 built against it, and the bench or run that covers it. Findings D1 to D10 come from the first
 review; R2-1 comes from the second; V1 to V4 come from the review of the landed design, before the
-core was drawn. The failing cases quote the reviews' own figures. Figures in
+core was drawn; G1 to G5 come from the review of the one-point gain calibration, and G6 was found
+while it was built. The failing cases quote the reviews' own figures. Figures in
 the fixes come from the runs named beside them; block runs outside CI are scratch decks of one
 block with ideal drives, which are not committed.
 
@@ -149,3 +150,61 @@ block with ideal drives, which are not committed.
        code 63 with a residual of 16.3 mV.
      - fault lsdown_inputs, caught by the residual row of cal at tt, slow and fast: 14.6 to 18.7 mV
        in the CI run of commit 151bc3d
+   * - G1
+     - Calibrating on the one-unit 100 kOhm range leaves every other range with that unit's 0.30 %
+       sigma, so with the copy's 0.1 % the |mean| + 3 sigma of a range after correction is about 1.1
+       to 1.25 %.
+     - Blocks the own gain-calibration row as first written
+     - The host calibrates on 1 MOhm (ten units). No range has fewer than four units now: 100 kOhm
+       is two strings of two, 50 kOhm two groups of four in parallel and 200 kOhm two strings of
+       four (circuits/fbarray.spice), so no range is worse than 0.15 % sigma against 1 MOhm. Own
+       rows hold every range within 1 % at every corner (gain_cal) and as |mean| + 3 sigma in a
+       20-sample mismatch run at 3.0 V, range by range (gain_cal_mismatch_10k to _1m).
+     - gain at every corner and in mismatch; the model's yield_cal_pct (stretch row model_yield_cal)
+       in the CI run of commit 5785fd6: 0.021 to 0.041 % at every corner, mean + 3 sigma 0.40 to 0.77 % over the ranges (worst 600 kOhm)
+   * - G2
+     - rhigh moves by -2300 ppm/K, so a correction taken at 27 C is 13 % off at 85 C.
+     - Risks the absolute accuracy
+     - The host reads VREF - VOUT with GAIN_CAL low and then high, so a steady sensor current, the
+       offset and VREF drop out and the correction can be repeated while the sensor runs. The
+       datasheet gives the coefficient and the procedure.
+     - gaindrift at tt (own rows gain_drift_cold and gain_drift_hot): a correction taken at 27 C on
+       1 MOhm read at -20 and 85 C
+       in the CI run of commit 5785fd6: +11.3 % at -20 C and -12.6 % at 85 C
+   * - G3
+     - A GAIN_CAL level held from before CAL_DONE would add the current as the host releases the
+       sensor.
+     - Risks the CAL_DONE contract
+     - tia_ctrl acts only on a rising edge of GAIN_CAL seen after CAL_DONE, never forces the range,
+       and clears the source on reset (rtl/tia_ctrl.sv).
+     - logic bench, whose gain-calibration checks cover GAIN_CAL held through reset, raised during
+       calibration, released mid-read and a reset during gain calibration, with slips in
+       tests/logic/test_logic_bench.sh; cal at every corner holds GAIN_CAL high from power-up and its
+       own row gain_cal_held finds VOUT still on VREF at the end
+       in the CI run of commit 5785fd6: logic bench 0 failures, its slips all caught; VREF - VOUT -0.06 to 0.11 mV with GAIN_CAL held
+   * - G4
+     - The budget put the offset and output-resistance terms in the wrong place.
+     - Minor
+     - The difference read removes the offset. The copy is cascoded and its output sees VDDA - VREF,
+       which the gain bench covers at every corner.
+     - gain at every corner
+       in the CI run of commit 5785fd6: 0.021 to 0.041 %
+   * - G5
+     - Cut at its gate only, the node between the source and the IIN switch floats and can put 1.8 V
+       across the switch; steered instead, the source draws 5 uA at all times.
+     - Minor
+     - The copy is cut at both gates, which are pulled to VDDA, and the middle node is parked on VREF
+       by a second NMOS, so the NMOS switch on IIN holds no voltage (circuits/gaincal.spice).
+     - gainleak at fast (own row gain_leakage, 1 pA at most)
+       in the CI run of commit 5785fd6: 0.007 pA
+   * - G6
+     - The planned copy of the bias block's PMOS reference carried 2.3 % sigma and a 3.8 %
+       systematic error in a 40-draw scratch run, because that reference is itself two 16 um2
+       mirrors away from IBIAS (doc/failures/gaincal-bias-reference.md).
+     - Blocks the own gain-calibration rows
+     - IBIAS lands first on a long-unit NMOS diode in gaincal, whose copy feeds a PMOS reference of
+       five 10/50 um units; one unit of it, cascoded, is the 1 uA source, and a further copy feeds
+       the bias block. A scratch run of 40 draws gave 0.13 % sigma; the model's kit equations give
+       0.11 %.
+     - gain in mismatch; the model's copy_sigma_pct
+       in the CI run of commit 5785fd6: model 0.114 % at tt; mean + 3 sigma of the gain rows 0.77 % at worst
