@@ -57,16 +57,13 @@ test: $(VVP)
 	bash tests/logic/test_logic_bench.sh
 	$(MAKE) signoff
 
-# Sign-off of every configuration, all at once, each log printed when all have ended;
-# OPEN passes (every miss is on signoff/pending), FAIL and ERROR do not.
+# Sign-off of every configuration, one after the other with every core each, so that no run waits
+# on a core that another configuration holds; OPEN passes (every miss is on signoff/pending), FAIL and
+# ERROR do not.
 signoff: $(VVP) layout
-	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
-	for config in $$configs; do \
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & \
-	done; wait; \
-	status=0; for config in $$configs; do \
-	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1; \
 	  cat build/signoff-$$name.log; \
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; status=1;; esac; \

@@ -58,9 +58,23 @@ xwvref vref 0 cparasitic c=60f
 xwvbp vbp 0 cparasitic c=20f
 xwvbpc vbpc 0 cparasitic c=20f
 
+* First guess: the sensor node, OUT and every resistor string on VREF. With every range gate
+* open, the strings hang from IIN alone, and from nothing Newton can carry their inner nodes far
+* past the rails, where the rhigh model leaves the matrix singular on some mismatch draws.
+.nodeset v(iin)={vdd/2} v(out)={vdd/2} v(vout)={vdd/2}
+.nodeset v(re0)={vdd/2} v(re1)={vdd/2} v(re2)={vdd/2} v(re3)={vdd/2} v(re4)={vdd/2} v(re5)={vdd/2}
++ v(re6)={vdd/2} v(re7)={vdd/2} v(xfb.r1_1)={vdd/2} v(xfb.r1_2)={vdd/2} v(xfb.r1_3)={vdd/2}
++ v(xfb.r1_4)={vdd/2} v(xfb.r2_a)={vdd/2} v(xfb.r2_b)={vdd/2} v(xfb.r3_a1)={vdd/2} v(xfb.r3_a2)={vdd/2}
++ v(xfb.r3_a3)={vdd/2} v(xfb.r3_b1)={vdd/2} v(xfb.r3_b2)={vdd/2} v(xfb.r3_b3)={vdd/2}
++ v(xfb.r4_1)={vdd/2} v(xfb.r4_2)={vdd/2} v(xfb.r4_3)={vdd/2} v(xfb.r5_1)={vdd/2} v(xfb.r5_2)={vdd/2}
++ v(xfb.r5_3)={vdd/2} v(xfb.r5_4)={vdd/2} v(xfb.r5_5)={vdd/2} v(xfb.r6_1)={vdd/2} v(xfb.r6_2)={vdd/2}
++ v(xfb.r6_3)={vdd/2} v(xfb.r6_4)={vdd/2} v(xfb.r6_5)={vdd/2} v(xfb.r6_6)={vdd/2} v(xfb.r6_7)={vdd/2}
++ v(xfb.r7_1)={vdd/2} v(xfb.r7_2)={vdd/2} v(xfb.r7_3)={vdd/2} v(xfb.r7_4)={vdd/2} v(xfb.r7_5)={vdd/2}
++ v(xfb.r7_6)={vdd/2} v(xfb.r7_7)={vdd/2} v(xfb.r7_8)={vdd/2} v(xfb.r7_9)={vdd/2}
+
 .control
 save v(out) v(vref)
-tran 50n 20u
+tran 1u 20u
 let vdiff = v(out) - v(vref)
 meas tran vos avg vdiff from=15u to=20u
 let vos_mv = vos*1000

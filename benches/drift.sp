@@ -33,7 +33,7 @@ while t < 2
     alterparam code = $&trial
     reset
     option temp = $&celsius
-    tran 50n 20u
+    tran 1u 20u
     let vdiff = v(iin) - v(vref)
     meas tran vin avg vdiff from=15u to=20u
     let vos[k] = vin*1000

@@ -12,7 +12,7 @@ ccmp cmp 0 5f
 
 .control
 save v(iin) v(vref)
-tran 50n 20u
+tran 1u 20u
 let vdiff = v(iin) - v(vref)
 meas tran vin avg vdiff from=15u to=20u
 let vos_mv = vin*1000

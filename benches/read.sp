@@ -45,6 +45,9 @@ vlx7 lx7 0 dc {vdd/2}
 .control
 save v(iin) v(vref) v(vout) v(cal_done) i(vrx0) i(vrx1) i(vrx2) i(vrx3) i(vrx4) i(vrx5) i(vrx6) i(vrx7)
 + i(vlx0) i(vlx1) i(vlx2) i(vlx3) i(vlx4) i(vlx5) i(vlx6) i(vlx7)
+* ngspice drops trtol to 1 wherever an XSPICE device sits, here the bridges and the logic, which
+* takes 60 % more time steps for the same figures; ngspice's own default of 7 is restored
+set xtrtol=7
 tran 100n 920u
 
 let rk = vector(8)

@@ -25,7 +25,7 @@ while k < 5
   let trial = codes[k]
   alterparam code = $&trial
   reset
-  tran 50n 20u
+  tran 1u 20u
   let vdiff = v(iin) - v(vref)
   meas tran vin avg vdiff from=15u to=20u
   let vos[k] = vin*1000

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, one transistor read at 0.1 uA on 1 MOhm, then the model."""
+"""Model bench: block runs at the corner, one transistor read at 0.1 uA on 1 MOhm, then the model.
+
+With the argument array it runs the array block alone and prints the unit spread that the model reads."""
 
 import os
 import re
@@ -392,7 +394,8 @@ vrx7 rx7 0 dc {{vdd/2-0.1}}
 
 .control
 save v(iin) v(vref) v(vout) v(cal_done) i(vrx7) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* the cal bench's 100 ns print step, which also caps the time step
+* the cal bench's time-step control (trtol 7 with the bridges in) and 100 ns print step
+set xtrtol=7
 tran 100n 151u
 meas tran current7 find i(vrx7) at=110u
 let vdiff = v(iin) - v(vref)
@@ -415,6 +418,18 @@ print transistor_residual_mv transistor_error_pct transistor_code
 .end
 """
     return text
+
+
+def array_main():
+    """The model's reading of the array alone: the unit value that each range implies."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    output = run_deck(folder, "array", array_deck(env, float(env["SIGNOFF_VDD"])), bench="array")
+    resistance = np.array(read_series(output, "r_ref", 8))
+    print(f"resistor_spread_pct = {100 * tm.resistor_spread(resistance):.6g}")
+    for name, value in zip(RANGE_NAMES, resistance):
+        print(f"resistance_{name}_ohm = {value:.6g}")
 
 
 def main():
@@ -545,4 +560,9 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["array"]:
+        array_main()
+    elif sys.argv[1:]:
+        raise SystemExit("usage: run_model.py [array]")
+    else:
+        main()
