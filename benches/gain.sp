@@ -35,16 +35,16 @@ meas tran spread pp drop from=55u to=60u
 let gain = (with_cal - zero_cal) / (1u * 1meg)
 echo "gain: factor $&gain, settled to $&spread V over the last 5 us"
 
-* every range from zero to full scale in four steps, each step and each range starting from the
-* last, and its reading against the corrected nominal; one op from the first guess serves them all,
-* where an op from nothing for each range took 1,200 Newton steps of gmin stepping
+* every range from zero to full scale in four steps and back, each step and each range starting
+* from the last, and its reading against the corrected nominal; one op from the first guess serves
+* them all, where an op from nothing for each range took 1,200 Newton steps of gmin stepping
 alterparam rng = 0
 reset
-dc vfrac 0 1 0.25 vrng 0 7 1
+dc vfrac 0 2 0.25 vrng 0 7 1
 let drops = v(vref) - v(vout)
 let k = 0
 while k < 8
-  let errors[k] = 100 * ((drops[5*k + 4] - drops[5*k]) / gain - 1)
+  let errors[k] = 100 * ((drops[9*k + 4] - drops[9*k]) / gain - 1)
   let k = k + 1
 end
 

@@ -23,14 +23,14 @@ ccmp cmp 0 5f
 
 .control
 * Slope over each band: 20 to 100 uA on 10 kOhm, 0.2 to 1 uA on 1 MOhm (OUT 0.2 V to 1 V below VREF),
-* the 1 MOhm sweep starting where the 10 kOhm one ended
+* the 1 MOhm sweep starting where the 10 kOhm one ended, back at zero current
 save v(vout) v(iin) v(vref)
-dc vfrac 0 1 0.2 vrng 0 7 7
+dc vfrac 0 2 0.2 vrng 0 7 7
 let r10k = (v(vout)[1] - v(vout)[5]) / (100u - 20u)
-let r1m = (v(vout)[7] - v(vout)[11]) / (1u - 0.2u)
+let r1m = (v(vout)[12] - v(vout)[16]) / (1u - 0.2u)
 let iin_mv = 1000*(v(iin)[5] - v(vref)[5])
 echo "ratio: 10 kOhm slope $&r10k Ohm, IIN $&iin_mv mV from VREF at 100 uA"
-let iin_mv = 1000*(v(iin)[11] - v(vref)[11])
+let iin_mv = 1000*(v(iin)[16] - v(vref)[16])
 echo "ratio: 1 MOhm slope $&r1m Ohm, IIN $&iin_mv mV from VREF at 1 uA"
 
 let error_pct = 100 * (r1m / r10k / 100 - 1)
