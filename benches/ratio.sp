@@ -8,7 +8,7 @@ Ratio of the 1 MOhm to the 10 kOhm transimpedance, through the whole macro with 
 * Static controls of a read (static.inc), the trim at mid-code: the op-amp holds IIN on VREF and
 * drives OUT through the force gate, VOUT is read through the sense gate. The offset is the same at
 * both ends of a band, so the slopes carry the resistors and the gates, not the offset.
-.include sensor.inc
+isens 0 iin dc 0
 * tia_open with its two OUT ports on one node, as tia joins them, so that the node names of the
 * first guess (guess.inc) hold here as in the loop bench
 xtia vdda vddd 0 iin vref ibias vout out out cmp ISO PARK TIE FOL CMP_EN CAL_HALF
@@ -22,18 +22,22 @@ ccmp cmp 0 5f
 .nodeset v(iin)={vdd/2} v(out)={vdd/2} v(vout)={vdd/2}
 
 .control
-* Slope over each band: 20 to 100 uA on 10 kOhm, 0.2 to 1 uA on 1 MOhm (OUT 0.2 V to 1 V below VREF),
-* the 1 MOhm sweep starting where the 10 kOhm one ended, back at zero current
+* Slope over each band: 20 to 100 uA on 10 kOhm, 0.2 to 1 uA on 1 MOhm (OUT 0.2 V to 1 V below VREF)
 save v(vout) v(iin) v(vref)
-dc vfrac 0 2 0.2 vrng 0 7 7
+dc isens 0 100u 20u
 let r10k = (v(vout)[1] - v(vout)[5]) / (100u - 20u)
-let r1m = (v(vout)[12] - v(vout)[16]) / (1u - 0.2u)
 let iin_mv = 1000*(v(iin)[5] - v(vref)[5])
 echo "ratio: 10 kOhm slope $&r10k Ohm, IIN $&iin_mv mV from VREF at 100 uA"
-let iin_mv = 1000*(v(iin)[16] - v(vref)[16])
+set lowplot = $curplot
+
+alterparam rng = 7
+reset
+dc isens 0 1u 0.2u
+let r1m = (v(vout)[1] - v(vout)[5]) / (1u - 0.2u)
+let iin_mv = 1000*(v(iin)[5] - v(vref)[5])
 echo "ratio: 1 MOhm slope $&r1m Ohm, IIN $&iin_mv mV from VREF at 1 uA"
 
-let error_pct = 100 * (r1m / r10k / 100 - 1)
+let error_pct = 100 * (r1m / {$lowplot}.r10k / 100 - 1)
 echo "error_pct = $&error_pct"
 .endc
 .end
