@@ -3,73 +3,63 @@ One-point gain calibration on 1 MOhm, then every range at full scale against the
 .include pins.inc
 .include static.inc
 .param vdd=3.3 vddd=1.2
-.param code=32 rng=7 ramp=0 gcal=0 gcal_rise=2u
+.param code=32 rng=7 ramp=0 gcal=0 gcal_rise=2u gcal_fall=60u
 
 * Static controls of a read (static.inc), the trim at mid-code. The host's readings are
 * VREF - VOUT, and each is taken as a difference from the zero-current reading of the
 * same range, so the offset left by the trim drops out as it does for the host.
-isens 0 iin dc 0
 xtia vdda vddd 0 iin vref ibias vout out out cmp ISO PARK TIE FOL CMP_EN CAL_HALF
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FORCE7 FORCE6 FORCE5 FORCE4 FORCE3 FORCE2 FORCE1 FORCE0
 + SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 GCAL tia_open
 ccmp cmp 0 5f
 
-* Each setting starts from the first guess of its own levels. A DC sweep across settings
-* would have to flip the shifters' latches from the last solution, which can fail.
+* The whole procedure is one transient from one op on 1 MOhm. An op from the first guess for each
+* range failed on some mismatch draws (a singular matrix inside an unselected resistor string), and
+* so did a DC walk across the ranges where a shifter's latch flipped.
 .include guess.inc
 .nodeset v(iin)={vdd/2} v(out)={vdd/2} v(vout)={vdd/2}
 
-.control
-* Vectors made before the first analysis live in the constant plot, where every
-* later plot can read and write them.
-save v(vout) v(vref)
-let gain = 0
-let errors = vector(8)
+* Range k is selected at zero current, read at zero 2 us plus 12 time constants later (its R Cf,
+* 1.6 times nominal for the slow corner: 8.5 to 88 us), taken to full scale in 2 us, read again
+* after the same wait, and brought back to zero, which it reaches before the next range.
+isens 0 iin pwl(0 0 170.5u 0 172.5u 100u 181u 100u 183u 0 212.5u 0 214.5u 20u 233.5u 20u 235.5u 0
++ 283.5u 0 285.5u 10u 312.5u 10u 314.5u 0 381.5u 0 383.5u 5u 421.5u 5u 423.5u 0 518.5u 0 520.5u 2.5u
++ 575.5u 2.5u 577.5u 0 702.5u 0 704.5u 1.666667u 772.5u 1.666667u 774.5u 0 922.5u 0 924.5u 1.25u
++ 1002.5u 1.25u 1004.5u 0 1172.5u 0 1174.5u 1u 1262.5u 1u)
 
-* the host's calibration on 1 MOhm at zero sensor current: GAIN_CAL low at the op, then high from
-* 2 us; a transient carries the shifter's latch over, where a new op can fail at ff and -20 C
-tran 100n 60u
+.control
+save v(vout) v(vref)
+alter @vrng[pwl] = [ 0 7 160u 7 160.001u 0 191.5u 0 191.501u 1 254.5u 1 254.501u 2 341.5u 2 341.501u 3 461.5u 3 461.501u 4 632.5u 4 632.501u 5 842.5u 5 842.501u 6 1082.5u 6 1082.501u 7 ]
+tran 1u 1262.5u
 let drop = v(vref) - v(vout)
+
+* the host's calibration on 1 MOhm at zero sensor current, GAIN_CAL high from 2 us to 60 us
 meas tran zero_cal avg drop from=1u to=2u
 meas tran with_cal avg drop from=58u to=60u
 meas tran spread pp drop from=55u to=60u
 let gain = (with_cal - zero_cal) / (1u * 1meg)
 echo "gain: factor $&gain, settled to $&spread V over the last 5 us"
 
-* every range from zero to full scale in four steps, each starting from the last, and its reading
-* against the corrected nominal
-alterparam rng = 0
-reset
-dc isens 0 100u 25u
-let errors[0] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 10k * 100u) - 1)
-alterparam rng = 1
-reset
-dc isens 0 20u 5u
-let errors[1] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 50k * 20u) - 1)
-alterparam rng = 2
-reset
-dc isens 0 10u 2.5u
-let errors[2] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 100k * 10u) - 1)
-alterparam rng = 3
-reset
-dc isens 0 5u 1.25u
-let errors[3] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 200k * 5u) - 1)
-alterparam rng = 4
-reset
-dc isens 0 2.5u 0.625u
-let errors[4] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 400k * 2.5u) - 1)
-alterparam rng = 5
-reset
-dc isens 0 1.666667u 0.4166667u
-let errors[5] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 600k * 1.666667u) - 1)
-alterparam rng = 6
-reset
-dc isens 0 1.25u 0.3125u
-let errors[6] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 800k * 1.25u) - 1)
-alterparam rng = 7
-reset
-dc isens 0 1u 0.25u
-let errors[7] = 100 * ((v(vref)[4] - v(vout)[4] - v(vref)[0] + v(vout)[0]) / (gain * 1meg * 1u) - 1)
+* every range's full-scale reading against the corrected nominal
+compose zeros values 170.5u 212.5u 283.5u 381.5u 518.5u 702.5u 922.5u 1172.5u
+compose fulls values 181u 233.5u 312.5u 421.5u 575.5u 772.5u 1002.5u 1262.5u
+compose amps values 100u 20u 10u 5u 2.5u 1.666667u 1.25u 1u
+compose ohms values 10k 50k 100k 200k 400k 600k 800k 1meg
+let errors = vector(8)
+let k = 0
+while k < 8
+  let z1 = zeros[k]
+  let z0 = z1 - 2u
+  let f1 = fulls[k]
+  let f0 = f1 - 2u
+  let f5 = f1 - 5u
+  meas tran zero avg drop from=$&z0 to=$&z1
+  meas tran full avg drop from=$&f0 to=$&f1
+  meas tran spread pp drop from=$&f5 to=$&f1
+  echo "range $&k: settled to $&spread V over the last 5 us"
+  let errors[k] = 100 * ((full - zero) / (gain * ohms[k] * amps[k]) - 1)
+  let k = k + 1
+end
 
 let error_10k_pct = errors[0]
 let error_50k_pct = errors[1]

@@ -1,7 +1,7 @@
 * Static logic levels for the macro's control pins, set by parameters
 * trim code, range, the mode bits (iso park tie fol cmp_en cal_half) and the gain-calibration source,
-* which a transient can raise at gcal_rise
-.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0 gcal=0 gcal_rise=1
+* which a transient can raise at gcal_rise and drop at gcal_fall
+.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0 gcal=0 gcal_rise=1 gcal_fall=2
 .param frc=1 sns=1
 vsiso siso 0 {vddd*iso}
 vspark spark 0 {vddd*park}
@@ -9,16 +9,17 @@ vstie stie 0 {vddd*tie}
 vsfol sfol 0 {vddd*fol}
 vscmpe scmpe 0 {vddd*cmpen}
 vscalh scalh 0 {vddd*calh}
-vsgcal sgcal 0 dc {vddd*gcal} pwl(0 {vddd*gcal} {gcal_rise} {vddd*gcal} {gcal_rise+5n} {vddd})
+vsgcal sgcal 0 dc {vddd*gcal} pwl(0 {vddd*gcal} {gcal_rise} {vddd*gcal} {gcal_rise+5n} {vddd} {gcal_fall} {vddd}
++ {gcal_fall+5n} {vddd*gcal})
 vst5 st5 0 {vddd*(floor(code/32)%2)}
 vst4 st4 0 {vddd*(floor(code/16)%2)}
 vst3 st3 0 {vddd*(floor(code/8)%2)}
 vst2 st2 0 {vddd*(floor(code/4)%2)}
 vst1 st1 0 {vddd*(floor(code/2)%2)}
 vst0 st0 0 {vddd*(code%2)}
-* The range levels follow the node RNGV, which a DC sweep of vrng can step through the ranges;
-* range 7 also holds above it.
-vrng rngv 0 {rng}
+* The range levels follow the node RNGV, which a bench can step through the ranges by altering the
+* pwl of vrng; range 7 also holds above it.
+vrng rngv 0 dc {rng} pwl(0 {rng} 1 {rng})
 bsf7 sf7 0 v = {vddd*frc} * (v(rngv) > 6.5)
 bsf6 sf6 0 v = {vddd*frc} * (abs(v(rngv) - 6) < 0.5)
 bsf5 sf5 0 v = {vddd*frc} * (abs(v(rngv) - 5) < 0.5)

@@ -114,7 +114,7 @@ three recorded attempts, and the CI time.
 | Command | What it does |
 |---|---|
 | `make` | Builds the cosimulation model of the logic and runs the whole macro at the typical corner: calibration from power-up, then a read on every range. It prints the table of rows. |
-| `make test` | Runs the project's own tests (the model's, the layout rule script's and the loop margin's pytest suites, and the logic bench's self-test), then `signoff run` on every configuration in signoff/ side by side. It fails on SIGNOFF FAIL or ERROR. |
+| `make test` | Runs the project's own tests (the model's, the layout rule script's and the loop margin's pytest suites, and the logic bench's self-test), then `signoff run` on every configuration in signoff/, one after the other with every core. It fails on SIGNOFF FAIL or ERROR. |
 | `make sim BENCH=loop CORNER=fast` | One bench at one corner while designing. |
 | `make layout` | Draws the core from the kit's PCells with layout/core.py into build/gds/core.gds (run with $PYTHON_EXE, whose KLayout has the kit's PCells). |
 | `make plots` | Runs the benches afresh and redraws every picture in doc/ (doc/plots.md names each one's generator); it needs matplotlib. |
@@ -137,9 +137,9 @@ the rule script (installed by .ci/run); the layout script runs in $PYTHON_EXE, w
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block: bias, gaincal (IBIAS input mirror and the 1 uA gain source), opamp, trimdac, calsw, core, fbarray, rangesel, lsup, lsdown, and the analog top tia |
 | rtl/ | tia_ctrl.sv (reset, range and GAIN_CAL synchronisers, one-hot decode, SAR calibration) and its cosimulation wrapper |
-| benches/ | Plain ngspice decks: cal, read, offset, trim, ratio, noise, drift, gain, gainleak, gaindrift, clip, with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py) and core_offset for the drawn core |
+| benches/ | Plain ngspice decks: cal, read, offset, trim, ratio, noise, drift, gain, gainleak, gaindrift, clip, comparator (lsdown alone), with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py) and core_offset for the drawn core |
 | layout/ | core.py, which draws the core from the kit's PCells; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the picture |
-| model/ | The numerical model, its sign-off command bench and its tests |
+| model/ | The numerical model, its sign-off command bench (run_model.py, which with the argument array is also the short array bench of the unit spread) and its tests |
 | scripts/, flow/ | The logic bench, the crossings run (crossings.py), the pictures and datasheet figures (plots.py, characterise.py), and the stock-flow script with its configuration, extraction, DRC and LVS |
 | signoff/ | tia.toml (cells, benches, faults) and core.toml (the drawn core), the locked tia.limits.toml and core.limits.toml, and pending |
 | tests/ | The logic testbenches, planted faults (patches), the tests of the plot scripts and test inputs |

@@ -1,0 +1,34 @@
+# Gain and ratio benches: a DC walk across the ranges lost its solution
+
+## What failed
+
+To save the operating point that the gain bench takes from nothing for each range (about 1,200
+Newton steps of dynamic gmin stepping each, 9 s of its 100 s at tt), we made the sensor current a
+share of the selected range's full scale and walked all eight ranges in one two-level DC sweep
+(`dc vfrac 0 1 0.25 vrng 0 7 1`), each point starting from the last. The ratio bench walked its two
+ranges the same way. At tt the figures agreed with the old benches to 1e-5 %, and the gain bench
+took 59 s. In the CI run of commit 6e3fa9a the gain bench then gave no value in sample 7 of its
+mismatch run: at the step from full scale on 50 kOhm to zero current on 100 kOhm, Newton met a
+singular matrix at the inner nodes of units of the 800 kOhm string (n.xtia.xfb.xr6_2.nr1#i2),
+and gmin stepping, source stepping and the transient operating point all failed from there.
+
+## Cause
+
+A range change in DC flips two level-shifter latches. Newton's step across a latch flip is large,
+and it carries the strings that hang from IIN alone far from their solution, as in
+doc/failures/mismatch-string-operating-point.md. The fallbacks then start from that state, not
+from the first guess.
+
+## What was tried
+
+The current was taken back to zero before each range change (a triangle in vfrac), so that only
+the latches and gates moved. Sample 7 then passed, but 11 of 21 runs still needed gmin stepping at
+some range change, and a gain run took 77 s with eight at once, so the walk saved little and still
+leaned on the fallbacks. The ratio bench needed gmin stepping at its one range change in 14 of 31
+runs.
+
+## Fix
+
+Both benches take an operating point from the first guess of each range's own levels again, as
+before, now with every resistor string in the guess. The cost was won back elsewhere
+(doc/failures/ci-cost-two-cores.md).
