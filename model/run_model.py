@@ -426,7 +426,10 @@ def array_main():
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     output = run_deck(folder, "array", array_deck(env, float(env["SIGNOFF_VDD"])), bench="array")
-    resistance = np.array(read_series(output, "r_ref", 8))
+    try:
+        resistance = np.array(read_series(output, "r_ref", 8))
+    except SpiceOutputError as error:
+        raise SystemExit(f"array: {error}") from None
     print(f"resistor_spread_pct = {100 * tm.resistor_spread(resistance):.6g}")
     for name, value in zip(RANGE_NAMES, resistance):
         print(f"resistance_{name}_ohm = {value:.6g}")

@@ -82,6 +82,34 @@ def test_environment_must_be_set(monkeypatch):
         run_model.environment()
 
 
+def array_output(ohms):
+    return "".join(f"r_ref{k} = {value:.9g}\n" for k, value in enumerate(ohms))
+
+
+def run_array(monkeypatch, tmp_path, output):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDDD"):
+        monkeypatch.setenv(name, "x")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setattr(run_model, "run_deck", lambda *args, **kwargs: output)
+    run_model.array_main()
+
+
+def test_array_bench_prints_the_unit_spread(monkeypatch, tmp_path, capsys):
+    nine_units = tm.NOMINAL_OHMS * 1.3
+    nine_units[7] *= 0.9
+    run_array(monkeypatch, tmp_path, array_output(nine_units))
+    printed = capsys.readouterr().out
+    assert "resistor_spread_pct = -8.86076\n" in printed
+    assert "resistance_1m_ohm = 1.17e+06\n" in printed
+
+
+def test_array_bench_fails_on_a_missing_range(monkeypatch, tmp_path):
+    text = array_output(tm.NOMINAL_OHMS).replace("r_ref3 =", "r_ref3 is")
+    with pytest.raises(SystemExit, match="r_ref3"):
+        run_array(monkeypatch, tmp_path, text)
+
+
 # decks
 
 def test_control_levels_are_complementary_and_msb_first():

@@ -29,6 +29,13 @@ runs.
 
 ## Fix
 
-Both benches take an operating point from the first guess of each range's own levels again, as
-before, now with every resistor string in the guess. The cost was won back elsewhere
-(doc/failures/ci-cost-two-cores.md).
+Back on an op from the first guess for each range, now with every string in the guess, the gain
+bench failed in sample 14 of the project's own seed, at the op for 50 kOhm
+(doc/failures/mismatch-string-operating-point.md). So the gain bench is now one transient from a
+single op on 1 MOhm, as the chip is used: the host's calibration on 1 MOhm with GAIN_CAL high from 2
+to 60 us, then each range selected at zero current by a step of vrng's pwl, read at zero and, after
+a 2 us ramp of the sensor current, at full scale, each reading 12 time constants of its range (R Cf
+at 1.6 times nominal) after the last change. At tt, slow and fast its figures agree with the DC
+bench to 0.0004 % or better, the largest difference on 10 kOhm. A run takes about as long as the
+old bench (80 to 110 s with three at once). The ratio bench keeps its two ops from the first
+guess, which gave a value in every sample of the mismatch runs listed in the README.

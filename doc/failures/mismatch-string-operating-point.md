@@ -29,8 +29,10 @@ Every string's inner nodes and far end now start on VREF, where they sit at zero
 benches/core_offset.sp for the bare array, and in benches/guess.inc for every bench built on
 tia_open. The one exception is the last inner node of the 1 MOhm string, which the planted fault
 nine_units removes (ngspice stops on a node set on a missing node); both its neighbours are set.
-The gain bench also takes one operating point from the first guess and then walks the ranges in a
-DC sweep, each step starting from the last, in place of a fresh operating point for every range.
+For the gain bench the first guess was not enough: with every string set, its op for 50 kOhm still
+failed in sample 14 of the project's own seed, singular inside the unselected 1 MOhm string
+(n.xtia.xfb.xr7_4.nr1#i2). The gain bench is now one transient from a single op on 1 MOhm, in
+which the ranges change at zero current (doc/failures/gain-range-walk-dc.md).
 
 With the fix, the six failing samples converged, and core_offset gave a value in all 30 samples on
 each of the seeds 2 to 30 (mean -0.71 to -0.13 mV, sigma 0.40 to 0.85 mV). The mismatch rows of both configurations

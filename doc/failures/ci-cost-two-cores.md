@@ -1,0 +1,45 @@
+# CI too costly for a 2-core machine
+
+## What failed
+
+CI on a clean clone of commit 03be60f took 37.6 minutes on 8 cores and 218.6 CPU-minutes (user
+plus sys of `bash .ci/run`). CI runs on the submitting machine, which may have only 2 cores, and
+there it would pass the 120 minutes after which a run does not land.
+
+## Causes
+
+A run of `signoff run signoff/tia.toml -j 8` on that commit, timed run by run, put most of the
+cost in a few places.
+
+| Where | Cost | Cause |
+|---|---|---|
+| cal, 3 corners and 20 samples, and the model's read | about 100 s a run | ngspice drops trtol from 7 to 1 wherever an XSPICE device sits, here the bridges and the logic: 8,614 time steps where 5,245 give the same figures |
+| faults | about a third | follower_phase and nine_units_model reran the model bench at every corner, nine_units the 30-sample ratio row, lsdown_inputs the cal bench at every corner |
+| gain, 3 corners and 20 samples | about 100 s a run | an op from nothing for every range, each 1,200 Newton steps of gmin stepping |
+| trim, offset, drift, core_offset | 10 to 58 s a run | 20 us transients after an op at a step of 50 ns, where nothing moves |
+| make signoff | | both configurations side by side, each given every core |
+
+## Fixes
+
+- The cal and read benches and the model's read set `xtrtol=7`, which restores ngspice's own trtol
+  of 7. At tt the cal bench took 62 s against 106 s, with the same residual
+  (0.0578139 mV against 0.0578140 mV), code, CAL_DONE time and supply current.
+- Each fault is aimed at the shortest run that catches it, with no fault dropped: follower_phase at
+  the logic bench, whose sequence check holds the follower to its own clocks; nine_units at a new
+  row of our own, ratio_corners (the ratio bench at every corner without mismatch); nine_units_model
+  at the model's unit spread on a new short array bench (`run_model.py array`, the model's array
+  block run alone); lsdown_inputs at a new comparator bench, lsdown alone with OUT 2 mV either side
+  of VREF, which counts two wrong decisions at every corner under the fault.
+- The settled transients take steps of up to 1 us (`tran 1u 20u`): trim took 35 s against 58 s and
+  offset 7 s against 10.6 s, with the same figures to 1e-6 mV.
+- The gain bench is one transient from one op (doc/failures/gain-range-walk-dc.md). It costs about
+  what it did, but it no longer loses a sample.
+- `make signoff` runs the configurations one after the other, each with every core.
+
+The DAC and its bank diode were not redrawn as fewer devices. Magic extracts every finger of a
+multi-finger PCell as a device of its own (the 30-finger second stage extracts as 30 devices), so
+only wider fingers would cut the count, and wider bank fingers change the mirror ratio of the trim
+step, whose reach has 2.8 % to spare at ff, 3.0 V, -20 C.
+
+CI on a clean clone of commit RUNID took WALL minutes on 8 cores and CPU CPU-minutes, with SIGNOFF
+PASS on both configurations.
