@@ -28,7 +28,7 @@ block with ideal drives, which are not committed.
        switch ties OUT to in-, OUT settles to VREF + Vos) and then a compare clock (in- tied to VREF,
        open loop), sampled at its end (rtl/tia_ctrl.sv).
      - cal at every corner and residual_mismatch; fault follower_phase, which the logic bench's
-       sequence check catches (CI run of commit RUNID)
+       sequence check catches (CI run of commit 890e278)
    * - D2
      - With GBW falling at 85 C and a slow force gate in series with Cf, the phase margin falls to
        44 to 51 degrees at the fast corner.
@@ -143,8 +143,8 @@ block with ideal drives, which are not committed.
        commit 151bc3d.
      - ratio, 30 samples at 3.0 V: mean - 3 sigma -0.26 %, mean + 3 sigma 0.42 % in the CI run of
        commit 151bc3d; fault nine_units, caught there at -10.3 %, and since aimed at the row of our own
-       ratio_corners, the same bench at every corner without mismatch (caught at NINEPCT in the CI run
-       of commit RUNID)
+       ratio_corners, the same bench at every corner without mismatch (caught at -9.99 to -10.0 % in the CI run
+       of commit 890e278)
    * - V4
      - One planted fault sat in a circuit (nine_units, entered twice); follower_phase patches the logic.
      - Minor: the benches' power to see a circuit slip was shown once
@@ -154,7 +154,7 @@ block with ideal drives, which are not committed.
      - fault lsdown_inputs, caught by the residual row of cal at tt, slow and fast: 14.6 to 18.7 mV
        in the CI run of commit 151bc3d; since aimed at the comparator bench (lsdown alone, OUT 2 mV
        either side of VREF), which counts two wrong decisions at every corner in the CI run of
-       commit RUNID
+       commit 890e278
    * - G1
      - Calibrating on the one-unit 100 kOhm range leaves every other range with that unit's 0.30 %
        sigma, so with the copy's 0.1 % the |mean| + 3 sigma of a range after correction is about 1.1

@@ -32,14 +32,17 @@ corner.
 ## Results
 
 Every figure below comes from one run, unless it names another: `bash .ci/run` on a clean clone of
-commit 5785fd6, which ran `signoff run signoff/tia.toml` and `signoff run signoff/core.toml`, both to
-SIGNOFF PASS, in 31.0 minutes on 8 cores (over the 30 planned: see ci-time in signoff/pending).
+commit 890e278 with an empty HOME, which ran `signoff run signoff/core.toml` and `signoff run
+signoff/tia.toml`, both to SIGNOFF PASS. It took 20.8 minutes on 8 cores and 146.2 CPU-minutes (user
+plus sys of `bash .ci/run`, from /usr/bin/time), so it fits a 2-core machine within CI's 120 minutes.
 Each figure says where it comes from:
 
 - **extracted core**: the core (opamp, trimdac and calsw) simulated from its drawn and extracted
   layout, build/gds/core.gds, with bias, gaincal, fbarray, rangesel, lsup and lsdown on their
   schematics and the logic in Icarus wherever it acts. signoff marks these values "met on the
   schematic", since not every block is drawn. Every bench of signoff/tia.toml runs this way.
+- **schematic**: blocks simulated from their schematics alone, without the core (the comparator bench:
+  lsdown and the bias block with the logic's buffer as load).
 - **model**: the numerical model (model/), fitted at each corner to transistor runs on the extracted core.
 - **RTL** and **flow**: the logic in Icarus, and its stock-flow layout with OpenROAD's timing and
   the kit's KLayout DRC and LVS.
@@ -57,6 +60,7 @@ rest of the figures by corner.
 | Offset before trim, mismatch (30 samples) | mean within 12 mV, sigma 3 mV max | mean -0.34, sigma 0.68 (4 sigma + mean 3.07 mV) | | | extracted core, offset |
 | Trim reach on the weaker side | 12 mV min | 15.9 | 18.3 | 14.1 | extracted core, trim |
 | Ratio of 1 MOhm to 10 kOhm through the closed loop, mismatch (30 samples) | 0.6 % max | mean - 3 sigma -0.47 %, mean + 3 sigma 0.48 % | | | extracted core, ratio |
+| The same ratio at every corner without mismatch (own row) | 0.6 % max | 0.005 | 0.003 | 0.012 | extracted core, ratio |
 | Read error at 1 uA on 1 MOhm | 0.5 % max | 0.009 | 0.015 | 0.012 | extracted core, read |
 | Read error at 100 uA on 10 kOhm | 0.5 % max | 0.015 | 0.018 | 0.002 | extracted core, read |
 | Worst read error, 0.1 to 100 uA, all ranges | 1 % max | 0.061 | 0.115 | 0.162 | extracted core, read |
@@ -64,7 +68,7 @@ rest of the figures by corner.
 | Model against transistors at 0.1 uA on 1 MOhm | 0.2 pp max | 0.0002 | 0.0003 | 0.0009 | model, model |
 | Predicted yield for 1 % from 0.1 to 100 uA at 3.0 V (stretch) | 99 % min | 100 (lower bound 99.85) | | | model, model |
 | Input noise on 1 MOhm, 0.1 Hz to 1 kHz, from .noise (stretch) | 10 pA max | 8.7 | 6.7 | 12.4 (missed) | extracted core, noise |
-| Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.033 to 0.038 | 0.038 to 0.041 | 0.021 to 0.035 | extracted core, gain |
+| Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.032 to 0.038 | 0.037 to 0.041 | 0.021 to 0.035 | extracted core, gain |
 | The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.77 (600 kOhm); 0.40 to 0.77 over the ranges | | | extracted core, gain |
 | Leakage of the off gain source into IIN (own row) | 1 pA max | | | 0.007 | extracted core, gainleak |
 | Gain correction from 27 C read at -20 and 85 C (own rows) | 5 to 15 % | +11.3, -12.6 | | | extracted core, gaindrift |
@@ -77,6 +81,7 @@ rest of the figures by corner.
 | Trim reach with 10 % kept for DAC mismatch; at 3.0 V, -20 and 85 C (own rows) | 13.2 mV min | 15.9 | 18.3 | 14.1; 13.57 at 3.0 V, -20 C | extracted core, trim |
 | Residual held with margin, corners and 20-sample mismatch (own rows) | 0.35 mV max | 0.058; worst sample 0.256 | 0.156 | 0.110 | extracted core, cal |
 | Phase margin at ff, 3.0 V, -20 C, bcs (own row, review V1) | 50 deg min | | | 69.8 | extracted core, loop |
+| Wrong decisions of the calibration comparator, OUT 2 mV above and below VREF (own row) | 0 | 0 | 0 | 0 | schematic, comparator |
 | Logic bench failures, unknowns after reset | 0 | 0, 0 | | | RTL, logic |
 | Logic flow: router violations, setup and hold slack (slow, fast Liberty, 5 % derate, worst of the flow's own, min, nominal and max RC extraction), KLayout DRC and LVS errors | 0, 0 ns min, 0, 0 | 0; 2998.6 / 0.340 ns; 2999.3 / 0.114 ns; 0; 0 | | | flow, flow |
 
@@ -90,11 +95,26 @@ the kit's PCells. In the same run signoff/core.toml found it DRC-clean, matched 
 its offset rows on its extraction. Our own rule script (layout/rules.py) counted zero LU.b and
 wide-metal spacing violations and zero ports without a label on metal.
 
-The planted faults (tests/faults/) were each caught in the same run: the follower switch driven in
-the compare clocks by the model's agreement, the 1 MOhm resistor of nine units by the ratio row and
-by the model's unit spread, the inverted comparator sense in the logic by the logic bench, the
-comparator's input gates exchanged in lsdown by the residual, and in+ and in- exchanged at the
-drawn pair by LVS.
+The planted faults (tests/faults/) were each caught in the same run, each by the shortest run that
+sees it: the follower switch driven in the compare clocks by the logic bench's sequence check, the
+1 MOhm resistor of nine units by the ratio at every corner (ratio_corners) and by the model's unit
+spread on the array bench, the inverted comparator sense in the logic by the logic bench, the
+comparator's input gates exchanged in lsdown by the comparator bench (two wrong decisions at every
+corner), and in+ and in- exchanged at the drawn pair by LVS.
+
+Every mismatch row also gave a value in every sample on three sample seeds besides the project's
+(`signoff sim ... --seed N`, N = 2, 3 and 4), with the benches of commit 890e278 (seed 1 is the
+project's own, from the CI run above). Each cell is the row's worst figure over the samples.
+
+| Seed | Residual, 20 samples (mV) | CAL_DONE (us) | Offset mean / sigma, 30 samples (mV) | Ratio, worst of mean +- 3 sigma / sigma (%) | Gain after calibration, worst range, mean + 3 sigma (%) | Drawn core offset mean / sigma (mV) |
+|---|---|---|---|---|---|---|
+| 1 (project) | 0.256 | 62.0 | -0.34 / 0.68 | 0.482 / 0.158 | 0.77 (600k) | -0.29 / 0.81 |
+| 2 | 0.265 | 62.0 | -0.67 / 0.62 | 0.453 / 0.141 | 0.66 (400k) | -0.53 / 0.66 |
+| 3 | 0.268 | 62.0 | -0.52 / 0.79 | 0.469 / 0.155 | 0.84 (100k) | -0.57 / 0.75 |
+| 4 | 0.246 | 62.0 | -0.48 / 0.78 | 0.349 / 0.111 | 0.76 (400k) | -0.40 / 0.40 |
+
+The drawn core's offset bench also gave a value in all 30 samples on each of the seeds 2 to 30
+(doc/failures/mismatch-string-operating-point.md).
 
 `make crossings` ran cal, read, loop, trim, gain and gainleak once at five crossings of the corners
 on commit 6951e11 with uncommitted changes (doc/crossings.md, extracted core):
@@ -107,7 +127,8 @@ on VREF are in the datasheet. The host should let about 40 us pass after a range
 reads, and recalibrate the gain whenever the die has moved by 2 K.
 
 Open items, every one printed by CI, are in signoff/pending: the noise stretch row at fast, after
-three recorded attempts, and the CI time.
+three recorded attempts, and the parts of the plan not built yet (range changes without a kick, the
+drawn feedback array with its locked row, the other blocks drawn and the macro assembled).
 
 ## Commands
 

@@ -41,5 +41,9 @@ multi-finger PCell as a device of its own (the 30-finger second stage extracts a
 only wider fingers would cut the count, and wider bank fingers change the mirror ratio of the trim
 step, whose reach has 2.8 % to spare at ff, 3.0 V, -20 C.
 
-CI on a clean clone of commit RUNID took WALL minutes on 8 cores and CPU CPU-minutes, with SIGNOFF
-PASS on both configurations.
+CI on a clean clone of commit 890e278 took 20.8 minutes on 8 cores and 146.2 CPU-minutes, with
+SIGNOFF PASS on both configurations and the planted faults checked in 93 s. An earlier run (commit
+6e3fa9a, with DC walks across the ranges in the gain and ratio benches) took 130 CPU-minutes. The
+cal bench, the same deck in both, took 27 minutes summed over its runs there and 33 here, so the
+total moves by several minutes with the machine's state. Only 4 CPU-minutes are left under 150, and
+the benches of the next parts must be paid for by further cuts.
