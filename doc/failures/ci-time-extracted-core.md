@@ -19,4 +19,5 @@ The CI run of commit 5d51b1e took 35 minutes (178 CPU-minutes). In the run of co
 The gain calibration added the gain bench at every corner and in 20 mismatch samples, about 80 s a run while eight ran at once. KLU now solves the cal, read and model-read transients, about a fifth faster than Sparse with the same figures. It was tried on the trim, offset and drift decks as well, but the trim op at tt, 3.0 V, -20 C then failed ("timestep too small"), so the DC and static decks keep Sparse. The model's read starts the sensor current at 90 us instead of 120 us, and the logic bench's slips run side by side. CI on commit 5785fd6 took 31.0 minutes with SIGNOFF PASS.
 
 The run of commit 890e278 took 20.8 minutes on 8 cores and 146.2 CPU-minutes, after the cuts in
-doc/failures/ci-cost-two-cores.md, and the item ci-time left the pending list.
+doc/failures/ci-cost-two-cores.md, so the wall time is met and ci-time left the pending list. The CPU
+time stands there as ci-cost.
