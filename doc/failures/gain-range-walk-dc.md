@@ -27,6 +27,12 @@ some range change, and a gain run took 77 s with eight at once, so the walk save
 leaned on the fallbacks. The ratio bench needed gmin stepping at its one range change in 14 of 31
 runs.
 
+A transient from power-up for each range (both supplies ramped from zero, as in the cal bench) was
+tried next, to avoid the op at full supply. At slow it did not regulate: with zero sensor current
+VOUT stood 0.46 V above VREF on 1 MOhm and drifted by about 2 mV every 10 us, so the first reading
+was wrong by 50 %. In that bench the static pin levels stand at full VDDD while both supplies ramp,
+which the logic's buffers never drive, and the cause was not followed further.
+
 ## Fix
 
 Back on an op from the first guess for each range, now with every string in the guess, the gain
