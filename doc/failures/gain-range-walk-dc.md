@@ -30,8 +30,8 @@ runs.
 A transient from power-up for each range (both supplies ramped from zero, as in the cal bench) was
 tried next, to avoid the op at full supply. At slow it did not regulate: with zero sensor current
 VOUT stood 0.46 V above VREF on 1 MOhm and drifted by about 2 mV every 10 us, and the gain factor
-came out 1.89 against 1.39. In that bench the static pin levels stand at full VDDD while both supplies ramp,
-which the logic's buffers never drive, and the cause was not followed further.
+came out 1.89 against 1.39. In that bench the static pin levels stand at full VDDD while both
+supplies ramp, which the logic's buffers never drive, and the cause was not followed further.
 
 ## Fix
 
