@@ -34,9 +34,10 @@ corner.
 Every figure below comes from one run, unless it names another: `bash .ci/run` on a clean clone of
 commit 890e278 with an empty HOME, which ran `signoff run signoff/core.toml` and `signoff run
 signoff/tia.toml`, both to SIGNOFF PASS. It took 20.8 minutes on 8 cores and 146.2 CPU-minutes (user
-plus sys of `bash .ci/run`, from /usr/bin/time). The same run on commit 5bafdbf, whose benches are the
-same, took 22.9 minutes and 161.9 CPU-minutes, over the budget of 150 (ci-cost in signoff/pending),
-though still within CI's 120 minutes on a 2-core machine. The figures of the two runs agree.
+plus sys of `bash .ci/run`, from /usr/bin/time). The same run on commits 5bafdbf and da0e168, whose benches
+are the same, took 22.9 and 25.7 minutes and 161.9 and 180.6 CPU-minutes, over the budget of 150
+(ci-cost in signoff/pending), though still within CI's 120 minutes on a 2-core machine. The figures
+of the three runs agree.
 Each figure says where it comes from:
 
 - **extracted core**: the core (opamp, trimdac and calsw) simulated from its drawn and extracted
@@ -129,7 +130,7 @@ on VREF are in the datasheet. The host should let about 40 us pass after a range
 reads, and recalibrate the gain whenever the die has moved by 2 K.
 
 Open items, every one printed by CI, are in signoff/pending: the noise stretch row at fast, after
-three recorded attempts, CI's CPU time, which passed its budget in one of the last two runs, and the parts of the plan not built yet (range changes without a kick, the
+three recorded attempts, CI's CPU time, which passed its budget in two of the last three runs, and the parts of the plan not built yet (range changes without a kick, the
 drawn feedback array with its locked row, the other blocks drawn and the macro assembled).
 
 ## Commands

@@ -48,8 +48,8 @@ cal bench, the same deck in both, took 27 minutes summed over its runs there and
 total moves by several minutes with the machine's state. Only 4 CPU-minutes are left under 150, and
 the benches of the next parts must be paid for by further cuts.
 
-The next run, on commit 5bafdbf with the same benches and only documents changed, took 22.9 minutes
-and 161.9 CPU-minutes, with the same figures and SIGNOFF PASS. The budget is therefore not held with
+The next runs, on commits 5bafdbf and da0e168 with the same benches and only documents changed, took
+22.9 and 25.7 minutes and 161.9 and 180.6 CPU-minutes, with the same figures and SIGNOFF PASS. The budget is therefore not held with
 any margin, and ci-cost stands in signoff/pending with these runs as its recorded attempts. The
 largest cost left is the op from the first guess, about 1,200 Newton steps of gmin stepping each:
 node sets on every node brought one down to 15 steps at tt, but only with the node voltages of a
