@@ -130,8 +130,9 @@ on VREF are in the datasheet. The host should let about 40 us pass after a range
 reads, and recalibrate the gain whenever the die has moved by 2 K.
 
 Open items, every one printed by CI, are in signoff/pending: the noise stretch row at fast, after
-three recorded attempts, CI's CPU time, which passed its budget in two of the last three runs, and the parts of the plan not built yet (range changes without a kick, the
-drawn feedback array with its locked row, the other blocks drawn and the macro assembled).
+three recorded attempts, CI's CPU time, which passed its budget in two of the last three runs, and
+the parts of the plan not built yet (range changes without a kick, the drawn feedback array with its
+locked row, the other blocks drawn and the macro assembled).
 
 ## Commands
 
