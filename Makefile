@@ -10,8 +10,9 @@ BENCH ?= cal
 RTL := rtl/tia_ctrl_cosim.sv rtl/tia_ctrl.sv
 VVP := build/rtl/tia_ctrl.vvp
 GDS := build/gds/core.gds
+EXTRACTED := build/extracted/core_merged.spice
 
-.PHONY: all rtl layout plots characterise typical sim crossings test signoff clean
+.PHONY: all rtl layout extract plots characterise typical sim crossings test signoff clean
 
 all: typical
 
@@ -26,27 +27,32 @@ layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON_EXE) layout/core.py $(GDS)
 
+# Magic's extraction of the core, with its parallel fingers merged for the benches
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core -D merged= --to build/magic
+	python3 layout/merge_fingers.py build/magic/core.spice $(EXTRACTED)
+
 # Committed pictures, each named with its generator in doc/plots.md, from benches run in build/plots
-plots: $(VVP) layout
+plots: $(VVP) extract
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
 	python3 scripts/plots.py -j $(JOBS)
 
 # Datasheet figures that no row holds, into doc/characterisation.md, from benches run in build/characterise
-characterise: $(VVP) layout
+characterise: $(VVP) extract
 	python3 scripts/characterise.py -j $(JOBS)
 
 # Calibration from power-up and a read on every range, at the typical corner
-typical: $(VVP) layout
+typical: $(VVP) extract
 	$(SIGNOFF) sim $(CONFIG) cal read --corner tt --samples 0 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 	@grep -h "^reading:" build/typical/spec/read/tt/run.log
 
 # One bench at one corner while designing: make sim BENCH=loop CORNER=fast
-sim: $(VVP) layout
+sim: $(VVP) extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/sim-$(BENCH)-$(CORNER)
 
 # cal, read, loop, trim, gain and gainleak once at each crossing of the corners, into doc/crossings.md
-crossings: $(VVP) layout
+crossings: $(VVP) extract
 	python3 scripts/crossings.py -j $(JOBS)
 
 # The project's own tests first, then the sign-off
@@ -60,7 +66,7 @@ test: $(VVP)
 # Sign-off of every configuration, one after the other with every core each, so that no run waits
 # on a core that another configuration holds; OPEN passes (every miss is on signoff/pending), FAIL and
 # ERROR do not.
-signoff: $(VVP) layout
+signoff: $(VVP) extract
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1; \
