@@ -5,7 +5,9 @@ Magic extracts every finger of a PCell, and every unit of an array, as a device 
 that share model, length, gate, bulk and the same pair of source and drain nets become one device
 whose w and ng are the sums, with the junction areas and perimeters summed. The kit draws a MOS
 device's mismatch over its whole area (m w l), so the merged device keeps the spread of its fingers
-together. Resistors, capacitors and every other line pass through unchanged.
+together. A MOS whose four terminals are one net (a shorted dummy) carries nothing and is dropped:
+merged but kept, the dummies stalled the cal bench's transient at the slow corner where Magic's own
+netlist ran. Resistors, capacitors and every other line pass through unchanged.
 """
 
 import os
@@ -63,7 +65,8 @@ def parse_mos(words, line_number):
 
 
 def merge(text):
-    """Return the netlist text with parallel MOS fingers merged, and the device counts before and after."""
+    """Return the netlist text with parallel MOS fingers merged and shorted dummies dropped, and the
+    device counts before and after."""
     out = []
     groups = {}
     order = []
@@ -97,6 +100,8 @@ def merge(text):
                 raise NetlistError(f"line {line_number}: MOS outside a subcircuit")
             before += 1
             device = parse_mos(words, line_number)
+            if len({device["d"], device["g"], device["s"], device["b"]}) == 1:
+                continue
             rest = tuple(sorted((k, v) for k, v in device["params"].items()
                                 if k not in SUMMED and k != "ng"))
             key = (device["model"], device["g"], device["b"],
@@ -162,7 +167,7 @@ def main(argv):
     with open(argv[2], "w") as target:
         target.write(f"* Parallel MOS fingers merged by layout/merge_fingers.py from {argv[1]}\n")
         target.write(text)
-    print(f"{argv[1]}: {before} MOS merged into {after}")
+    print(f"{argv[1]}: {before} MOS merged into {after}, shorted dummies dropped")
     return 0
 
 

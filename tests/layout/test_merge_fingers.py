@@ -61,6 +61,14 @@ def test_devices_that_differ_stay_apart(other):
     assert set(devices(merged)) == {"X0", "X1"}
 
 
+def test_shorted_dummies_are_dropped_and_gated_ones_kept():
+    text = HEAD + mos("X0", "VSS", "VSS", "VSS", "VSS", as_="500p") + mos("X1", "VSS", "VSS", "VSS", "VSS") + \
+        mos("X2", "VSS", "G", "VSS", "VSS") + mos("X3", "A", "G", "B", "VSS") + TAIL
+    merged, before, after = merge_fingers.merge(text)
+    assert (before, after) == (4, 2)
+    assert set(devices(merged)) == {"X2", "X3"}
+
+
 def test_resistors_and_capacitors_pass_unchanged():
     lines = ["X5 A B VSS rhigh l=80u w=5u\n", "X6 A B VSS rhigh l=80u w=5u\n", "X7 A B cap_cmim l=37u w=37u\n",
              "Cw0 A B 1.5e-15\n", "Rfloat0 n1 0 1e15\n"]
