@@ -3,7 +3,7 @@ One-point gain calibration on 1 MOhm, then every range at full scale against the
 .include pins.inc
 .include static.inc
 .param vdd=3.3 vddd=1.2
-.param code=32 rng=7 ramp=0 gcal=0 gcal_rise=2u gcal_fall=60u
+.param code=32 rng=7 ramp=0 gcal=0 gcal_start=1 gcal_rise=1u gcal_fall=2u
 
 * Static controls of a read (static.inc), the trim at mid-code. The host's readings are
 * VREF - VOUT, and each is taken as a difference from the zero-current reading of the
@@ -16,8 +16,9 @@ ccmp cmp 0 5f
 * The whole procedure is one transient from one op on 1 MOhm. An op from the first guess for each
 * range failed on some mismatch draws (a singular matrix inside an unselected resistor string), and
 * so did a DC walk across the ranges where a shifter's latch flipped.
+* The op starts with the gain source on, so OUT and VOUT start about 1 V below VREF.
 .include guess.inc
-.nodeset v(iin)={vdd/2} v(out)={vdd/2} v(vout)={vdd/2}
+.nodeset v(iin)={vdd/2} v(out)={vdd/2-gcal_start} v(vout)={vdd/2-gcal_start}
 
 * Range k is selected at zero current, read at zero 2 us plus 12 time constants later (its R Cf,
 * 1.6 times nominal for the slow corner: 8.5 to 88 us), taken to full scale in 2 us, read again
@@ -33,9 +34,11 @@ alter @vrng[pwl] = [ 0 7 160u 7 160.001u 0 191.5u 0 191.501u 1 254.5u 1 254.501u
 tran 1u 1262.5u
 let drop = v(vref) - v(vout)
 
-* the host's calibration on 1 MOhm at zero sensor current, GAIN_CAL high from 2 us to 60 us
-meas tran zero_cal avg drop from=1u to=2u
-meas tran with_cal avg drop from=58u to=60u
+* The host's calibration on 1 MOhm at zero sensor current, read with GAIN_CAL high from the op
+* and again 56 us after it falls at 2 us. Raised just after the op instead, the source stalled the
+* transient in one mismatch sample in about forty (doc/failures/gain-bench-gain-cal-edge.md).
+meas tran with_cal avg drop from=1u to=2u
+meas tran zero_cal avg drop from=58u to=60u
 meas tran spread pp drop from=55u to=60u
 let gain = (with_cal - zero_cal) / (1u * 1meg)
 echo "gain: factor $&gain, settled to $&spread V over the last 5 us"

@@ -51,4 +51,4 @@
 + v(xtia.s6_b)={vdd*(1-sns*(rng==6))} v(xtia.f7_l)={vddd*(frc*(rng==7))} v(xtia.f7)={vdd*(frc*(rng==7))}
 + v(xtia.f7_b)={vdd*(1-frc*(rng==7))} v(xtia.s7_l)={vddd*(sns*(rng==7))} v(xtia.s7)={vdd*(sns*(rng==7))}
 + v(xtia.s7_b)={vdd*(1-sns*(rng==7))}
-+ v(xtia.gc_l)={vddd*(gcal)} v(xtia.gch)={vdd*(gcal)} v(xtia.gch_b)={vdd*(1-gcal)}
++ v(xtia.gc_l)={vddd*(gcal_start)} v(xtia.gch)={vdd*(gcal_start)} v(xtia.gch_b)={vdd*(1-gcal_start)}

@@ -1,7 +1,7 @@
 * Static logic levels for the macro's control pins, set by parameters
 * trim code, range, the mode bits (iso park tie fol cmp_en cal_half) and the gain-calibration source,
-* which a transient can raise at gcal_rise and drop at gcal_fall
-.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0 gcal=0 gcal_rise=1 gcal_fall=2
+* which starts at gcal_start, is high from gcal_rise to gcal_fall and ends at gcal
+.param code=32 rng=0 iso=1 park=0 tie=0 fol=0 cmpen=0 calh=0 gcal=0 gcal_start=0 gcal_rise=1 gcal_fall=2
 .param frc=1 sns=1
 vsiso siso 0 {vddd*iso}
 vspark spark 0 {vddd*park}
@@ -9,7 +9,7 @@ vstie stie 0 {vddd*tie}
 vsfol sfol 0 {vddd*fol}
 vscmpe scmpe 0 {vddd*cmpen}
 vscalh scalh 0 {vddd*calh}
-vsgcal sgcal 0 dc {vddd*gcal} pwl(0 {vddd*gcal} {gcal_rise} {vddd*gcal} {gcal_rise+5n} {vddd} {gcal_fall} {vddd}
+vsgcal sgcal 0 dc {vddd*gcal_start} pwl(0 {vddd*gcal_start} {gcal_rise} {vddd*gcal_start} {gcal_rise+5n} {vddd} {gcal_fall} {vddd}
 + {gcal_fall+5n} {vddd*gcal})
 vst5 st5 0 {vddd*(floor(code/32)%2)}
 vst4 st4 0 {vddd*(floor(code/16)%2)}
