@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the parallel MOS fingers of an extracted netlist into one device each.
-
-Magic extracts every finger of a PCell, and every unit of an array, as a device of its own. Fingers
-that share model, length, gate, bulk and the same pair of source and drain nets become one device
-whose w and ng are the sums, with the junction areas and perimeters summed. The kit draws a MOS
-device's mismatch over its whole area (m w l), so the merged device keeps the spread of its fingers
-together. A MOS whose four terminals are one net (a shorted dummy) carries nothing and is dropped:
-merged but kept, the dummies stalled the cal bench's transient at the slow corner where Magic's own
-netlist ran. Resistors, capacitors and every other line pass through unchanged.
-"""
+"""Merge the parallel MOS fingers of an extracted netlist into one device each."""
 
 import os
 import re
@@ -100,8 +91,14 @@ def merge(text):
                 raise NetlistError(f"line {line_number}: MOS outside a subcircuit")
             before += 1
             device = parse_mos(words, line_number)
+
+            # Shorted dummies carry nothing. Merged but kept, they stalled the cal bench's
+            # transient at the slow corner, where Magic's own netlist ran.
             if len({device["d"], device["g"], device["s"], device["b"]}) == 1:
                 continue
+
+            # The kit draws a device's mismatch over its whole area (m w l), so one device of
+            # summed width keeps the spread of its fingers together.
             rest = tuple(sorted((k, v) for k, v in device["params"].items()
                                 if k not in SUMMED and k != "ng"))
             key = (device["model"], device["g"], device["b"],

@@ -31,19 +31,40 @@ corner.
 
 ## Results
 
-Every figure below comes from one run, unless it names another: `bash .ci/run` on a clean clone of
-commit 890e278 with an empty HOME, which ran `signoff run signoff/core.toml` and `signoff run
-signoff/tia.toml`, both to SIGNOFF PASS. It took 20.8 minutes on 8 cores and 146.2 CPU-minutes (user
-plus sys of `bash .ci/run`, from /usr/bin/time). The same run on commits 5bafdbf and da0e168, whose benches
-are the same, took 22.9 and 25.7 minutes and 161.9 and 180.6 CPU-minutes, over the budget of 150
-(ci-cost in signoff/pending), though still within CI's 120 minutes on a 2-core machine. The figures
-of the three runs agree.
+Every figure below comes from one run, unless it names another: `taskset -c 0,1 bash .ci/run` on a
+clean clone of commit b7c2894 with an empty HOME, which ran `signoff run signoff/core.toml` and
+`signoff run signoff/tia.toml`, both to SIGNOFF PASS. Pinned to two cores it took 35.3 minutes and
+69.4 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a budget of 80
+minutes and 150 CPU-minutes. The same commit on all 8 cores took 11.3 minutes (78.9 CPU-minutes),
+with the same figures. Where the two-core run spent its time, summed over each bench's runs from the
+run folders' file times:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| cal | 23 | 15.1 |
+| gain | 23 | 13.3 |
+| ratio | 63 | 11.6 |
+| read | 3 | 7.0 |
+| loop | 4 | 6.1 |
+| model | 4 | 3.8 |
+| trim | 9 | 3.2 |
+| offset | 30 | 1.8 |
+| flow | 1 | 1.6 |
+| drift, clip, noise, gaindrift, logic, array, comparator, gainleak | 19 | 2.9 |
+
+The rest went to signoff/core.toml, the project's own tests and the planted faults. The benches
+simulate the core's extraction with its fingers merged, which took one run of the cal deck at tt
+from 90 to 59 s (doc/failures/ci-cost-two-cores.md).
+
 Each figure says where it comes from:
 
 - **extracted core**: the core (opamp, trimdac and calsw) simulated from its drawn and extracted
   layout, build/gds/core.gds, with bias, gaincal, fbarray, rangesel, lsup and lsdown on their
-  schematics and the logic in Icarus wherever it acts. signoff marks these values "met on the
-  schematic", since not every block is drawn. Every bench of signoff/tia.toml runs this way.
+  schematics and the logic in Icarus wherever it acts. The benches take Magic's extraction with its
+  parallel fingers merged and its shorted dummies dropped (layout/merge_fingers.py, 329 MOS into
+  46, every capacitor kept), which signoff matches against the schematic. signoff marks these
+  values "met on the schematic", since not every block is drawn. Every bench of signoff/tia.toml
+  runs this way.
 - **schematic**: blocks simulated from their schematics alone, without the core (the comparator bench:
   lsdown and the bias block with the logic's buffer as load).
 - **model**: the numerical model (model/), fitted at each corner to transistor runs on the extracted core.
@@ -57,12 +78,12 @@ rest of the figures by corner.
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
 | Residual input offset 100 us after reset release | 0.6 mV max | 0.058 | 0.156 | 0.110 | extracted core, cal |
-| Residual, mismatch (20 samples) | 0.6 mV max | worst 0.256 | | | extracted core, cal |
+| Residual, mismatch (20 samples) | 0.6 mV max | worst 0.313 | | | extracted core, cal |
 | Reset release to CAL_DONE | 100 us max | 62.0 | 62.0 | 62.0 | extracted core, cal |
 | Analog supply current after calibration | 170 uA max | 128.6 | | | extracted core, cal |
-| Offset before trim, mismatch (30 samples) | mean within 12 mV, sigma 3 mV max | mean -0.34, sigma 0.68 (4 sigma + mean 3.07 mV) | | | extracted core, offset |
+| Offset before trim, mismatch (30 samples) | mean within 12 mV, sigma 3 mV max | mean -0.23, sigma 0.62 (4 sigma + mean 2.72 mV) | | | extracted core, offset |
 | Trim reach on the weaker side | 12 mV min | 15.9 | 18.3 | 14.1 | extracted core, trim |
-| Ratio of 1 MOhm to 10 kOhm through the closed loop, mismatch (30 samples) | 0.6 % max | mean - 3 sigma -0.47 %, mean + 3 sigma 0.48 % | | | extracted core, ratio |
+| Ratio of 1 MOhm to 10 kOhm through the closed loop, mismatch (30 samples) | 0.6 % max | mean - 3 sigma -0.30 %, mean + 3 sigma 0.29 % | | | extracted core, ratio |
 | The same ratio at every corner without mismatch (own row) | 0.6 % max | 0.005 | 0.003 | 0.012 | extracted core, ratio |
 | Read error at 1 uA on 1 MOhm | 0.5 % max | 0.009 | 0.015 | 0.012 | extracted core, read |
 | Read error at 100 uA on 10 kOhm | 0.5 % max | 0.015 | 0.018 | 0.002 | extracted core, read |
@@ -72,17 +93,17 @@ rest of the figures by corner.
 | Predicted yield for 1 % from 0.1 to 100 uA at 3.0 V (stretch) | 99 % min | 100 (lower bound 99.85) | | | model, model |
 | Input noise on 1 MOhm, 0.1 Hz to 1 kHz, from .noise (stretch) | 10 pA max | 8.7 | 6.7 | 12.4 (missed) | extracted core, noise |
 | Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.032 to 0.038 | 0.037 to 0.041 | 0.021 to 0.035 | extracted core, gain |
-| The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.77 (600 kOhm); 0.40 to 0.77 over the ranges | | | extracted core, gain |
+| The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.75 (400 kOhm); 0.40 to 0.75 over the ranges | | | extracted core, gain |
 | Leakage of the off gain source into IIN (own row) | 1 pA max | | | 0.007 | extracted core, gainleak |
 | Gain correction from 27 C read at -20 and 85 C (own rows) | 5 to 15 % | +11.3, -12.6 | | | extracted core, gaindrift |
 | VREF - VOUT at the end of calibration with GAIN_CAL held high since power-up (own row) | 100 mV max | -0.06 | -0.16 | 0.11 | extracted core, cal |
 | Predicted yield against the absolute nominal after gain calibration (stretch, own row) | 99 % min | 100 (lower bound 99.85) | | | model, model |
-| Model's offset sigma from the kit against the offset row (own goal) | 0.7 to 1.3 | 0.710 / 0.682 = 1.04 | | | model and extracted core |
-| Model's ratio sigma from the kit against the ratio run (own goal) | 0.7 to 1.3 | 0.1345 / 0.1579 = 0.85 | | | model and extracted core |
+| Model's offset sigma from the kit against the offset row (own goal) | 0.7 to 1.3 | 0.713 / 0.624 = 1.14 | | | model and extracted core |
+| Model's ratio sigma from the kit against the ratio run, 60 samples (own goal) | 0.7 to 1.3 | 0.1345 / 0.1172 = 1.15 | | | model and extracted core |
 | Clip current and over-range recovery on 10 kOhm (own rows) | 100 uA min, 10 us max | 166 uA, 2.7 us | 109 uA, 5.5 us | 277 uA, 2.3 us | extracted core, clip |
 | Offset left by a 3 mV correction after -20 to 85 C (own row) | 0.15 mV max | 0.010 | 0.081 | 0.087 | extracted core, drift |
 | Trim reach with 10 % kept for DAC mismatch; at 3.0 V, -20 and 85 C (own rows) | 13.2 mV min | 15.9 | 18.3 | 14.1; 13.57 at 3.0 V, -20 C | extracted core, trim |
-| Residual held with margin, corners and 20-sample mismatch (own rows) | 0.35 mV max | 0.058; worst sample 0.256 | 0.156 | 0.110 | extracted core, cal |
+| Residual held with margin, corners and 20-sample mismatch (own rows) | 0.35 mV max | 0.058; worst sample 0.313 | 0.156 | 0.110 | extracted core, cal |
 | Phase margin at ff, 3.0 V, -20 C, bcs (own row, review V1) | 50 deg min | | | 69.8 | extracted core, loop |
 | Wrong decisions of the calibration comparator, OUT 2 mV above and below VREF (own row) | 0 | 0 | 0 | 0 | schematic, comparator |
 | Logic bench failures, unknowns after reset | 0 | 0, 0 | | | RTL, logic |
@@ -90,12 +111,15 @@ rest of the figures by corner.
 
 The model takes every mismatch sigma from the kit's parameters (sg13g2_moshv_mismatch.lib and
 rhigh's smm_rsh) and the drawn areas, with gm/I from an operating point at the corner. Its offset
-sigma of 0.71 mV is 4 % above the 0.68 mV that the offset row measures, and its ratio sigma of
-0.135 % is 15 % below the measured 0.158 %, both within the 30 % of the goals.
+sigma of 0.71 mV is 14 % above the 0.62 mV that the offset row measures, and its ratio sigma of
+0.135 % is 15 % above the 0.117 % that the ratio run measures over 60 samples, both within the 30 %
+of the goals. The ratio's own sigma row takes 60 samples because the sigma of 30 scatters by 13 %,
+and it read 0.099 % (a goal of 1.36) on the first 30 of this draw
+(doc/failures/ratio-sigma-goal-samples.md).
 
 The drawn core (layout/core.py, doc/core_layout.png) is 240.1 x 428.7 um, 1.03e5 um^2, drawn from
 the kit's PCells. In the same run signoff/core.toml found it DRC-clean, matched in LVS and within
-its offset rows on its extraction. Our own rule script (layout/rules.py) counted zero LU.b and
+its offset rows on its merged extraction (mean -0.27 mV, sigma 0.68 mV in 30 samples at 3.0 V). Our own rule script (layout/rules.py) counted zero LU.b and
 wide-metal spacing violations and zero ports without a label on metal.
 
 The planted faults (tests/faults/) were each caught in the same run, each by the shortest run that
@@ -106,18 +130,24 @@ comparator's input gates exchanged in lsdown by the comparator bench (two wrong 
 corner), and in+ and in- exchanged at the drawn pair by LVS.
 
 Every mismatch row also gave a value in every sample on three sample seeds besides the project's
-(`signoff sim ... --seed N`, N = 2, 3 and 4), with the benches of commit 890e278 (seed 1 is the
-project's own, from the CI run above). Each cell is the row's worst figure over the samples.
+(`signoff sim ... --seed N`, N = 2, 3 and 4), with the benches of commit b7c2894. The project's own
+draw is the CI run above. Each cell is the row's worst figure over the samples.
 
-| Seed | Residual, 20 samples (mV) | CAL_DONE (us) | Offset mean / sigma, 30 samples (mV) | Ratio, worst of mean +- 3 sigma / sigma (%) | Gain after calibration, worst range, mean + 3 sigma (%) | Drawn core offset mean / sigma (mV) |
+| Seed | Residual, 20 samples (mV) | CAL_DONE (us) | Offset mean / sigma, 30 samples (mV) | Ratio, worst of mean +- 3 sigma, 30 samples / sigma, 60 samples (%) | Gain after calibration, worst range, worst of mean +- 3 sigma (%) | Drawn core offset mean / sigma (mV) |
 |---|---|---|---|---|---|---|
-| 1 (project) | 0.256 | 62.0 | -0.34 / 0.68 | 0.482 / 0.158 | 0.77 (600k) | -0.29 / 0.81 |
-| 2 | 0.265 | 62.0 | -0.67 / 0.62 | 0.453 / 0.141 | 0.66 (400k) | -0.53 / 0.66 |
-| 3 | 0.268 | 62.0 | -0.52 / 0.79 | 0.469 / 0.155 | 0.84 (100k) | -0.57 / 0.75 |
-| 4 | 0.246 | 62.0 | -0.48 / 0.78 | 0.349 / 0.111 | 0.76 (400k) | -0.40 / 0.40 |
+| project's | 0.313 | 62.0 | -0.23 / 0.62 | 0.30 / 0.117 | 0.75 (400k) | -0.27 / 0.68 |
+| 2 | 0.306 | 62.0 | -0.42 / 0.88 | 0.42 / 0.122 | 0.68 (600k) | -0.33 / 0.64 |
+| 3 | 0.324 | 62.0 | -0.45 / 0.79 | 0.47 / 0.136 | 0.88 (400k, mean - 3 sigma) | -0.47 / 0.65 |
+| 4 | 0.354 | 62.0 | -0.40 / 0.71 | 0.45 / 0.131 | 0.62 (50k) | -0.54 / 0.74 |
 
-The drawn core's offset bench also gave a value in all 30 samples on each of the seeds 2 to 30
-(doc/failures/mismatch-string-operating-point.md).
+On seed 4 the residual's own margin row (0.35 mV) is missed, while the specification's 0.6 mV holds.
+On the merged extraction the worst residual runs about 0.06 mV higher than on Magic's unmerged
+netlist (0.246 mV on seed 4), though the DAC's mid-code error and the offset spread agree; the
+cause is not found yet, and the item stands in signoff/pending
+(doc/failures/merged-core-residual-spread.md). The gain bench also gave a value in all 20 samples
+of seed 1 (worst 0.61 %, 400 kOhm). The drawn core's offset bench gave a value in all 30 samples on
+each of the seeds 2 to 30 (mean -0.78 to -0.28 mV, sigma 0.47 to 0.89 mV), as it did on Magic's
+netlist (doc/failures/mismatch-string-operating-point.md).
 
 `make crossings` ran cal, read, loop, trim, gain and gainleak once at five crossings of the corners
 on commit 6951e11 with uncommitted changes (doc/crossings.md, extracted core):
@@ -130,8 +160,8 @@ on VREF are in the datasheet. The host should let about 40 us pass after a range
 reads, and recalibrate the gain whenever the die has moved by 2 K.
 
 Open items, every one printed by CI, are in signoff/pending: the noise stretch row at fast, after
-three recorded attempts, CI's CPU time, which passed its budget in two of the last three runs, and
-the parts of the plan not built yet (range changes without a kick, the drawn feedback array with its
+three recorded attempts, the residual's margin row on seed 4 of the merged extraction, and the
+parts of the plan not built yet (range changes without a kick, the drawn feedback array with its
 locked row, the other blocks drawn and the macro assembled).
 
 ## Commands
@@ -142,6 +172,7 @@ locked row, the other blocks drawn and the macro assembled).
 | `make test` | Runs the project's own tests (the model's, the layout rule script's and the loop margin's pytest suites, and the logic bench's self-test), then `signoff run` on every configuration in signoff/, one after the other with every core. It fails on SIGNOFF FAIL or ERROR. |
 | `make sim BENCH=loop CORNER=fast` | One bench at one corner while designing. |
 | `make layout` | Draws the core from the kit's PCells with layout/core.py into build/gds/core.gds (run with $PYTHON_EXE, whose KLayout has the kit's PCells). |
+| `make extract` | Extracts the drawn core with `signoff extract` into build/magic/core.spice and merges its parallel fingers into build/extracted/core_merged.spice, the netlist that every bench simulates. |
 | `make plots` | Runs the benches afresh and redraws every picture in doc/ (doc/plots.md names each one's generator); it needs matplotlib. |
 | `make characterise` | Runs the benches for the datasheet figures that no row holds (largest sensor capacitance, calibration's load on VREF and VDDA, the gain source's settling) and writes doc/characterisation.md. |
 | `make crossings` | Runs cal, read, loop, trim, gain and gainleak once at five crossings of the corners and writes doc/crossings.md. |
@@ -163,9 +194,9 @@ the rule script (installed by .ci/run); the layout script runs in $PYTHON_EXE, w
 | circuits/ | One hand-written SPICE subcircuit a block: bias, gaincal (IBIAS input mirror and the 1 uA gain source), opamp, trimdac, calsw, core, fbarray, rangesel, lsup, lsdown, and the analog top tia |
 | rtl/ | tia_ctrl.sv (reset, range and GAIN_CAL synchronisers, one-hot decode, SAR calibration) and its cosimulation wrapper |
 | benches/ | Plain ngspice decks: cal, read, offset, trim, ratio, noise, drift, gain, gainleak, gaindrift, clip, comparator (lsdown alone), with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py) and core_offset for the drawn core |
-| layout/ | core.py, which draws the core from the kit's PCells; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the picture |
+| layout/ | core.py, which draws the core from the kit's PCells; merge_fingers.py, which merges the parallel fingers of its extraction; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the picture |
 | model/ | The numerical model, its sign-off command bench (run_model.py, which with the argument array is also the short array bench of the unit spread) and its tests |
 | scripts/, flow/ | The logic bench, the crossings run (crossings.py), the pictures and datasheet figures (plots.py, characterise.py), and the stock-flow script with its configuration, extraction, DRC and LVS |
 | signoff/ | tia.toml (cells, benches, faults) and core.toml (the drawn core), the locked tia.limits.toml and core.limits.toml, and pending |
-| tests/ | The logic testbenches, planted faults (patches), the tests of the plot scripts and test inputs |
+| tests/ | The logic testbenches, planted faults (patches), the tests of the layout and plot scripts and test inputs |
 | doc/ | The datasheet, the review table (design_review.rst), the crossings and characterisation (crossings.md, characterisation.md, both generated), the pictures and one note for each design failure (failures/) |

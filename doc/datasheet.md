@@ -116,9 +116,9 @@ to the copy adds about 0.11 % (the model's kit equations) to 0.13 % (a 40-draw b
 
 ## Electrical characteristics
 
-Figures come from the CI run of commit 5785fd6 (`bash .ci/run` on a clean clone), with the core
-simulated from its extracted layout and the other blocks on their schematics (marked "extracted
-core"), from the model fitted to that run ("model"), or from `make characterise` on commit 6951e11
+Figures come from the CI run of commit b7c2894 (`taskset -c 0,1 bash .ci/run` on a clean clone),
+with the core simulated from its extracted layout, parallel fingers merged, and the other blocks on
+their schematics (marked "extracted core"), from the model fitted to that run ("model"), or from `make characterise` on commit 6951e11
 ("characterise", doc/characterisation.md, same blocks). Corners: tt (3.3 V, 27 C), slow (ss,
 3.0 V, -20 C, resistors and capacitors wcs), fast (ff, 3.6 V, 85 C, bcs). Mismatch runs are at tt
 and 3.0 V with fixed seeds.
@@ -129,23 +129,23 @@ and 3.0 V with fixed seeds.
 | Analog supply current | during calibration | 135.8 uA | 135.4 uA | 136.2 uA | | characterise |
 | Reset release to CAL_DONE | | 62.0 us | 62.0 us | 62.0 us | 100 us | extracted core, cal |
 | Residual input offset | 100 us after reset release | 0.058 mV | 0.156 mV | 0.110 mV | 0.6 mV | extracted core, cal |
-| Residual input offset, mismatch | worst of 20 samples | 0.256 mV | | | 0.6 mV | extracted core, cal |
-| Offset before trim, mismatch | 30 samples | mean -0.34 mV, sigma 0.68 mV (mean + 4 sigma 3.07 mV) | | | 4 sigma + mean within 12 mV | extracted core, offset |
+| Residual input offset, mismatch | worst of 20 samples | 0.313 mV | | | 0.6 mV | extracted core, cal |
+| Offset before trim, mismatch | 30 samples | mean -0.23 mV, sigma 0.62 mV (mean + 4 sigma 2.72 mV) | | | 4 sigma + mean within 12 mV | extracted core, offset |
 | Trim reach | weaker side of zero | 15.9 mV | 18.3 mV | 14.1 mV | 12 mV | extracted core, trim |
 | Offset left after -20 to 85 C | 3 mV correction | 0.010 mV | 0.081 mV | 0.087 mV | 0.15 mV (own) | extracted core, drift |
 | Read error at 1 uA on 1 MOhm | against the corner's resistor | 0.009 % | 0.015 % | 0.012 % | 0.5 % | extracted core, read |
 | Read error at 100 uA on 10 kOhm | against the corner's resistor | 0.015 % | 0.018 % | 0.002 % | 0.5 % | extracted core, read |
 | Worst read error | 0.1 to 100 uA, all ranges | 0.061 % | 0.115 % | 0.162 % | 1 % | extracted core, read |
-| Ratio of 1 MOhm to 10 kOhm, mismatch | 30 samples | mean - 3 sigma -0.47 %, mean + 3 sigma +0.48 % | | | 0.6 % | extracted core, ratio |
-| Range-change kick on IIN | largest step of the host sequence (50 kOhm to 10 kOhm at 20 uA) | 273 mV | 391 mV | 168 mV | | extracted core, read |
+| Ratio of 1 MOhm to 10 kOhm, mismatch | 30 samples | mean - 3 sigma -0.30 %, mean + 3 sigma +0.29 % | | | 0.6 % | extracted core, ratio |
+| Range-change kick on IIN | largest step of the host sequence (50 kOhm to 10 kOhm at 20 uA) | 274 mV | 392 mV | 170 mV | | extracted core, read |
 | Off-gate leakage into the resistor ends | OUT 1.4 V below VREF | 0.09 pA | 0.04 pA | 0.44 pA | | extracted core, read |
 | Phase margin, worst range | 100 pF at IIN, zero and full scale | 72.4 deg | 77.4 deg | 58.7 deg | 50 deg | extracted core, loop |
 | Largest sensor capacitance | every range keeps 50 deg | 300 pF | 300 pF | 150 pF | | characterise |
 | Clip current on 10 kOhm | reading leaves 1 % | 166 uA | 109 uA | 277 uA | 100 uA (own) | extracted core, clip |
 | Over-range recovery on 10 kOhm | 150 to 50 uA, back within 0.5 % | 2.7 us | 5.5 us | 2.3 us | 10 us (own) | extracted core, clip |
 | Input noise on 1 MOhm | 0.1 Hz to 1 kHz, from .noise | 8.7 pA | 6.7 pA | 12.4 pA (missed) | 10 pA (stretch) | extracted core, noise |
-| Gain error after one-point calibration | full scale, every range | 0.033 to 0.038 % | 0.038 to 0.041 % | 0.021 to 0.035 % | 1 % (own) | extracted core, gain |
-| Gain error after calibration, mismatch | 20 samples, worst range (600 kOhm), mean + 3 sigma | 0.77 % | | | 1 % (own) | extracted core, gain |
+| Gain error after one-point calibration | full scale, every range | 0.032 to 0.038 % | 0.037 to 0.041 % | 0.021 to 0.035 % | 1 % (own) | extracted core, gain |
+| Gain error after calibration, mismatch | 20 samples, worst range (400 kOhm), mean + 3 sigma | 0.75 % | | | 1 % (own) | extracted core, gain |
 | Gain correction taken at 27 C | read at -20 C, 85 C | +11.3 %, -12.6 % | | | | extracted core, gaindrift |
 | Gain source leakage into IIN | off, IIN within 0.6 mV of VREF | | | 0.007 pA | 1 pA (own) | extracted core, gainleak |
 | Gain source settling | GAIN_CAL pin to 0.1 % on 1 MOhm | 35 us | | | | characterise |
@@ -154,8 +154,9 @@ and 3.0 V with fixed seeds.
 | Predicted yield, 1 % from 0.1 to 100 uA | against the corner's resistors, and against the absolute nominal after gain calibration | 100 %, 100 % (lower bound 99.85 %, 2000 parts) | | | 99 % (stretch) | model, at 3.0 V |
 
 The model draws its mismatch from the kit's parameters and the drawn areas. It predicts an offset
-sigma of 0.71 mV and a ratio sigma of 0.135 %, 1.04 and 0.85 times what the offset and ratio
-mismatch runs measure in the same CI run (goals of our own hold both within 30 %). It puts 99 % of
+sigma of 0.71 mV and a ratio sigma of 0.135 %, 1.14 and 1.15 times what the offset and ratio
+mismatch runs measure in the same CI run, the ratio over 60 samples (goals of our own hold both
+within 30 %). It puts 99 % of
 parts within 0.63 % worst read error after gain calibration at tt.
 
 

@@ -54,3 +54,29 @@ any margin, and ci-cost stands in signoff/pending with these runs as its recorde
 largest cost left is the op from the first guess, about 1,200 Newton steps of gmin stepping each:
 node sets on every node brought one down to 15 steps at tt, but only with the node voltages of a
 solved op, and neither noopiter, another gmin factor nor source stepping helped.
+
+## Pinned to two cores
+
+CI on a clean clone of commit c28ea56, pinned to two cores (`taskset -c 0,1 bash .ci/run`), took
+101 minutes and 199 CPU-minutes, past the 80 minutes of the budget on such a machine, with the cal,
+gain, ratio and read benches spending 46, 43, 21 and 20 CPU-minutes (as the plan records them,
+Architecture of the auto-ranging TIA macro, section Verification; that run was not repeated here). The extracted core was most of
+every bench's devices: Magic writes each finger of the core's PCells as a device of its own, 329 MOS
+where the schematic has 50, and PSP evaluations set the time of every run.
+
+The benches now simulate the core's extraction with its parallel fingers merged, through signoff's
+`extracted` key. `make extract` runs `signoff extract` for Magic's netlist and layout/merge_fingers.py
+merges every group of fingers with the same model, length, gate, bulk and pair of source and drain
+nets into one device whose w, ng and junction areas are the sums, and keeps every capacitor. signoff
+matches the result against the schematic in its LVS and pex checks. Run alone at tt, the decks of
+commit c28ea56 took 59 s for cal on the merged core (commit d8ca194) against 90 s on Magic's
+netlist, with the same code, CAL_DONE time and supply current and a residual within 1e-6 mV, and
+4.1, 12.5, 23.7 and 59 s against 10, 28, 43 and 80 s for offset, ratio, trim and gain. The first
+run of it stalled four transients, which dropping the shorted dummies from the merged netlist and
+taking the gain bench's op with GAIN_CAL high mended
+(doc/failures/merged-core-shorted-dummies.md, doc/failures/gain-bench-gain-cal-edge.md).
+
+The run of commit d8ca194 pinned to two cores took 37.8 minutes and 73.6 CPU-minutes, though four
+runs stalled there and ended early. The run of commit b7c2894, with every run to the end and 30 more
+ratio samples (doc/failures/ratio-sigma-goal-samples.md), took 35.3 minutes and 69.4
+CPU-minutes pinned to two cores and 11.3 minutes on 8 cores, so ci-cost left the pending list.
