@@ -119,8 +119,9 @@ and it read 0.099 % (a goal of 1.36) on the first 30 of this draw
 
 The drawn core (layout/core.py, doc/core_layout.png) is 240.1 x 428.7 um, 1.03e5 um^2, drawn from
 the kit's PCells. In the same run signoff/core.toml found it DRC-clean, matched in LVS and within
-its offset rows on its merged extraction (mean -0.27 mV, sigma 0.68 mV in 30 samples at 3.0 V). Our own rule script (layout/rules.py) counted zero LU.b and
-wide-metal spacing violations and zero ports without a label on metal.
+its offset rows on its merged extraction (mean -0.27 mV, sigma 0.68 mV in 30 samples at 3.0 V).
+Our own rule script (layout/rules.py) counted zero LU.b and wide-metal spacing violations and zero
+ports without a label on metal.
 
 The planted faults (tests/faults/) were each caught in the same run, each by the shortest run that
 sees it: the follower switch driven in the compare clocks by the logic bench's sequence check, the
