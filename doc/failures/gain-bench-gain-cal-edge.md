@@ -22,7 +22,8 @@ We did not find the device or node behind it.
 
 The bench takes its op with GAIN_CAL high, as the host may: it reads VREF - VOUT with the source on
 from 1 to 2 us, lets GAIN_CAL fall at 2 us, and reads the zero after 56 us, as it did the other way
-round before. The gain factor is the same difference, and the figures at tt, slow and fast agree
-with the old order to 0.00001 % (gain_cal 0.032457 against 0.03246 % on 10 kOhm at tt). The op's
+round before. The gain factor is the same difference, and the 24 figures at tt, slow and fast
+agree with the old order to within 0.0001 % (gain_cal 0.032457 against 0.032460 % on 10 kOhm at
+tt). The op's
 first guess puts OUT and VOUT 1 V below VREF. With it, every sample of the project's seed and of
 seeds 1 to 4 gave a value (100 runs).
