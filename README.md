@@ -36,7 +36,8 @@ clean clone of commit b7c2894 with an empty HOME, which ran `signoff run signoff
 `signoff run signoff/tia.toml`, both to SIGNOFF PASS. Pinned to two cores it took 35.3 minutes and
 69.4 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a budget of 80
 minutes and 150 CPU-minutes. The same commit on all 8 cores took 11.3 minutes (78.9 CPU-minutes),
-with the same figures. Where the two-core run spent its time, summed over each bench's runs from the
+with the same figures. The same two-core run on commit 97a095d, which changes only documents and
+comments, took 35.6 minutes and 69.7 CPU-minutes, again SIGNOFF PASS with the same figures. Where the two-core run spent its time, summed over each bench's runs from the
 run folders' file times:
 
 | Bench | Runs | Minutes |
