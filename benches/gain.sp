@@ -20,18 +20,22 @@ ccmp cmp 0 5f
 .include guess.inc
 .nodeset v(iin)={vdd/2} v(out)={vdd/2-gcal_start} v(vout)={vdd/2-gcal_start}
 
-* Range k is selected at zero current, read at zero 2 us plus 12 time constants later (its R Cf,
-* 1.6 times nominal for the slow corner: 8.5 to 88 us), taken to full scale in 2 us, read again
-* after the same wait, and brought back to zero, which it reaches before the next range.
-isens 0 iin pwl(0 0 170.5u 0 172.5u 100u 181u 100u 183u 0 212.5u 0 214.5u 20u 233.5u 20u 235.5u 0
-+ 283.5u 0 285.5u 10u 312.5u 10u 314.5u 0 381.5u 0 383.5u 5u 421.5u 5u 423.5u 0 518.5u 0 520.5u 2.5u
-+ 575.5u 2.5u 577.5u 0 702.5u 0 704.5u 1.666667u 772.5u 1.666667u 774.5u 0 922.5u 0 924.5u 1.25u
-+ 1002.5u 1.25u 1004.5u 0 1172.5u 0 1174.5u 1u 1262.5u 1u)
+* Range k is selected at zero current as the logic does it: the new force gate ramps on, and the
+* sense gate and the old force gate move 36 us later. The old gate is off only near the end of its
+* ramp when OUT sits low at full scale, so the range is read at zero 60 us plus 2 us plus 12 time
+* constants after the change (its R Cf, 1.6 times nominal for the slow corner: 8.5 to 88 us),
+* taken to full scale in 2 us, read again after the same wait, and brought back to zero, which it
+* reaches before the next range.
+isens 0 iin pwl(0 0 230.5u 0 232.5u 100u 241u 100u 243u 0 332.5u 0 334.5u 20u 353.5u 20u 355.5u 0
++ 463.5u 0 465.5u 10u 492.5u 10u 494.5u 0 621.5u 0 623.5u 5u 661.5u 5u 663.5u 0 818.5u 0
++ 820.5u 2.5u 875.5u 2.5u 877.5u 0 1062.5u 0 1064.5u 1.666667u 1132.5u 1.666667u 1134.5u 0
++ 1342.5u 0 1344.5u 1.25u 1422.5u 1.25u 1424.5u 0 1652.5u 0 1654.5u 1u 1742.5u 1u)
 
 .control
 save v(vout) v(vref)
-alter @vrng[pwl] = [ 0 7 160u 7 160.001u 0 191.5u 0 191.501u 1 254.5u 1 254.501u 2 341.5u 2 341.501u 3 461.5u 3 461.501u 4 632.5u 4 632.501u 5 842.5u 5 842.501u 6 1082.5u 6 1082.501u 7 ]
-tran 1u 1262.5u
+alter @vrng[pwl] = [ 0 7 160u 7 160.001u 0 251.5u 0 251.501u 1 374.5u 1 374.501u 2 521.5u 2 521.501u 3 701.5u 3 701.501u 4 932.5u 4 932.501u 5 1202.5u 5 1202.501u 6 1502.5u 6 1502.501u 7 ]
+alter @vrngold[pwl] = [ 0 7 196u 7 196.001u 0 287.5u 0 287.501u 1 410.5u 1 410.501u 2 557.5u 2 557.501u 3 737.5u 3 737.501u 4 968.5u 4 968.501u 5 1238.5u 5 1238.501u 6 1538.5u 6 1538.501u 7 ]
+tran 1u 1742.5u
 let drop = v(vref) - v(vout)
 
 * The host's calibration on 1 MOhm at zero sensor current, read with GAIN_CAL high from the op
@@ -44,8 +48,8 @@ let gain = (with_cal - zero_cal) / (1u * 1meg)
 echo "gain: factor $&gain, settled to $&spread V over the last 5 us"
 
 * every range's full-scale reading against the corrected nominal
-compose zeros values 170.5u 212.5u 283.5u 381.5u 518.5u 702.5u 922.5u 1172.5u
-compose fulls values 181u 233.5u 312.5u 421.5u 575.5u 772.5u 1002.5u 1262.5u
+compose zeros values 230.5u 332.5u 463.5u 621.5u 818.5u 1062.5u 1342.5u 1652.5u
+compose fulls values 241u 353.5u 492.5u 661.5u 875.5u 1132.5u 1422.5u 1742.5u
 compose amps values 100u 20u 10u 5u 2.5u 1.666667u 1.25u 1u
 compose ohms values 10k 50k 100k 200k 400k 600k 800k 1meg
 let errors = vector(8)

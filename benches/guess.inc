@@ -52,3 +52,7 @@
 + v(xtia.f7_b)={vdd*(1-frc*(rng==7))} v(xtia.s7_l)={vddd*(sns*(rng==7))} v(xtia.s7)={vdd*(sns*(rng==7))}
 + v(xtia.s7_b)={vdd*(1-sns*(rng==7))}
 + v(xtia.gc_l)={vddd*(gcal_start)} v(xtia.gch)={vdd*(gcal_start)} v(xtia.gch_b)={vdd*(1-gcal_start)}
+
+* force gates after their drives
+.nodeset v(xtia.g0)={vdd*(frc*(rng==0))} v(xtia.g1)={vdd*(frc*(rng==1))} v(xtia.g2)={vdd*(frc*(rng==2))} v(xtia.g3)={vdd*(frc*(rng==3))}
++ v(xtia.g4)={vdd*(frc*(rng==4))} v(xtia.g5)={vdd*(frc*(rng==5))} v(xtia.g6)={vdd*(frc*(rng==6))} v(xtia.g7)={vdd*(frc*(rng==7))}

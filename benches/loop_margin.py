@@ -5,6 +5,11 @@ Each case (range, end) has a line in operating.txt and a loop gain in loop-RANGE
 (frequency, real, imaginary). A case whose operating point is not the closed loop's, or whose
 loop has no unity crossing, prints a failing margin with its reason. Missing or garbled data
 also prints a failing margin and makes the script exit 1.
+
+The both-gates cases (range 1 on, the 10 kOhm gate at Ron of RATIO times R0) have their lines in
+both.txt and their loop gains in loop-both-RATIO-END.txt, and are judged the same way, and also
+fail when Ron at the case's point is more than 10 % from its ratio. Their worst margin is
+pm_both_deg, printed once.
 """
 
 import argparse
@@ -18,6 +23,9 @@ MAX_OFFSET_MV = 5.0
 MIN_DC_GAIN_DB = 60.0
 FAILED_MARGIN_DEG = 0.0
 OPERATING_HEADER = ["range", "end", "current_a", "iin_offset_mv", "out_v"]
+BOTH_HEADER = ["ratio", "end", "current_a", "gate_v", "iin_offset_mv", "out_v", "gate_drop_v", "gate_ids_a",
+               "gate_gds_s", "r0_ohm"]
+RATIO_TOLERANCE = 0.1
 
 
 class BadData(Exception):
@@ -82,6 +90,34 @@ def read_operating(path):
     return cases
 
 
+def read_both(path):
+    """{(ratio, end): {column: value}} from both.txt."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BadData(f"{path}: {error.strerror}") from None
+    if not lines or lines[0] != BOTH_HEADER:
+        raise BadData(f"{path}: header is not '{' '.join(BOTH_HEADER)}'")
+    cases = {}
+    for count, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(BOTH_HEADER):
+            raise BadData(f"{path}:{count}: expected {len(BOTH_HEADER)} fields")
+        values = dict(zip(BOTH_HEADER, (number(field, f"{path}:{count}") for field in fields)))
+        key = (values["ratio"], round(values["end"]))
+        if key in cases:
+            raise BadData(f"{path}:{count}: ratio {key[0]:g} end {key[1]} appears twice")
+        cases[key] = values
+    return cases
+
+
+def on_resistance(end, drop_v, ids_a, gds_s):
+    """Ron of the incoming gate: its drop over its drain current at full scale, and at zero
+    current, where both vanish, their limit 1/gds. A gate carrying nothing is open."""
+    if end:
+        return drop_v / ids_a if ids_a > 0 else math.inf
+    return 1 / gds_s if gds_s > 0 else math.inf
+
+
 def phase_deg(gain):
     """Principal phase in (-180, 180]."""
     phase = math.degrees(cmath.phase(gain))
@@ -131,6 +167,17 @@ def judge(operating, points):
     return margin(points)
 
 
+def judge_both(case, points):
+    """Margin figures of one both-gates case and its Ron over R0."""
+    if not case["r0_ohm"] > 0:
+        raise NoMargin(f"R0 of {case['r0_ohm']:.4g} Ohm")
+    ratio = on_resistance(case["end"], case["gate_drop_v"], case["gate_ids_a"], case["gate_gds_s"]) / case["r0_ohm"]
+    if abs(ratio / case["ratio"] - 1) > RATIO_TOLERANCE:
+        raise NoMargin(f"Ron {ratio:.3g} R0 at the case's point, not {case['ratio']:g} R0")
+    operating = (case["current_a"], case["iin_offset_mv"], case["out_v"])
+    return ratio, judge(operating, points)
+
+
 def report(folder, cases):
     """Prints the figures of every case; returns False when data is missing or garbled."""
     folder = Path(folder)
@@ -166,15 +213,56 @@ def report(folder, cases):
     return complete
 
 
+def report_both(folder, cases):
+    """Prints each both-gates case and pm_both_deg, the worst; returns False when data is missing
+    or garbled."""
+    folder = Path(folder)
+    try:
+        both = read_both(folder / "both.txt")
+    except BadData as error:
+        print(f"both gates: {error}")
+        print(f"pm_both_deg = {FAILED_MARGIN_DEG:g}")
+        return False
+    complete = len(both) == cases
+    if not complete:
+        print(f"both gates: both.txt holds {len(both)} cases, expected {cases}")
+    worst = math.inf
+    for (ratio, end), case in sorted(both.items()):
+        where = (f"both gates: Ron {ratio:g} R0 at {case['current_a'] * 1e6:.4g} uA, "
+                 f"gate {case['gate_v']:.3f} V, IIN {case['iin_offset_mv']:+.3f} mV from VREF, "
+                 f"OUT {case['out_v']:.4f} V")
+        try:
+            points = read_loop_gain(folder / f"loop-both-{ratio:g}-{end}.txt")
+            actual, (pm_deg, ugf_hz, dc_gain_db, _) = judge_both(case, points)
+        except BadData as error:
+            print(f"{where}: {error}")
+            complete = False
+            continue
+        except NoMargin as error:
+            print(f"{where}: {error}")
+            worst = FAILED_MARGIN_DEG
+            continue
+        print(f"{where}: R0 {case['r0_ohm'] / 1e3:.4g} kOhm, Ron {actual:.3f} R0, margin {pm_deg:.2f} deg "
+              f"at {ugf_hz / 1e3:.4g} kHz, DC gain {dc_gain_db:.2f} dB")
+        worst = min(worst, pm_deg)
+    if not complete or not both:
+        worst = FAILED_MARGIN_DEG
+    print(f"pm_both_deg = {worst:.2f}")
+    return complete
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--cases", type=int, default=16, help="cases the deck must have written")
+    parser.add_argument("--both-cases", type=int, default=4, help="both-gates cases the decks must have written")
     arguments = parser.parse_args()
     if not arguments.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
-    return 0 if report(arguments.folder, arguments.cases) else 1
+    ranges = report(arguments.folder, arguments.cases)
+    both = report_both(arguments.folder, arguments.both_cases) if arguments.both_cases else True
+    return 0 if ranges and both else 1
 
 
 if __name__ == "__main__":

@@ -6,15 +6,16 @@ Reading after calibration on all eight ranges, at the ends of each range's band
 * KLU runs this transient about a fifth faster than Sparse, with the same results
 .options klu
 
-* The host's sequence: calibrate with RANGE at 111, then walk up the current, stepping one range down at each band edge.
+* The host's sequence: calibrate with RANGE at 111, then walk up the current, stepping one range down at
+* each band edge and waiting 100 us for the change before reading.
 vrst rst_src 0 pwl(0 0 20u 0 20.005u {vddd})
-vr2 r2_src 0 pwl(0 0 10u {vddd} 600u {vddd} 600.005u 0)
-vr1 r1_src 0 pwl(0 0 10u {vddd} 360u {vddd} 360.005u 0 600u 0 600.005u {vddd} 760u {vddd} 760.005u 0)
-vr0 r0_src 0 pwl(0 0 10u {vddd} 240u {vddd} 240.005u 0 360u 0 360.005u {vddd} 480u {vddd} 480.005u 0
-+ 600u 0 600.005u {vddd} 680u {vddd} 680.005u 0 760u 0 760.005u {vddd} 840u {vddd} 840.005u 0)
+vr2 r2_src 0 pwl(0 0 10u {vddd} 720u {vddd} 720.005u 0)
+vr1 r1_src 0 pwl(0 0 10u {vddd} 400u {vddd} 400.005u 0 720u 0 720.005u {vddd} 1000u {vddd} 1000.005u 0)
+vr0 r0_src 0 pwl(0 0 10u {vddd} 240u {vddd} 240.005u 0 400u 0 400.005u {vddd} 560u {vddd} 560.005u 0
++ 720u 0 720.005u {vddd} 860u {vddd} 860.005u 0 1000u 0 1000.005u {vddd} 1140u {vddd} 1140.005u 0)
 vgc gc_src 0 dc 0
-isens 0 iin pwl(0 0 120u 0 121u 0.1u 180u 0.1u 181u 1u 300u 1u 301u 1.25u 420u 1.25u 421u 1.6667u
-+ 540u 1.6667u 541u 2.5u 640u 2.5u 641u 5u 720u 5u 721u 10u 800u 10u 801u 20u 880u 20u 881u 100u)
+isens 0 iin pwl(0 0 120u 0 121u 0.1u 180u 0.1u 181u 1u 340u 1u 341u 1.25u 500u 1.25u 501u 1.6667u
++ 660u 1.6667u 661u 2.5u 820u 2.5u 821u 5u 960u 5u 961u 10u 1100u 10u 1101u 20u 1240u 20u 1241u 100u)
 
 * Each range's resistance at this corner, 0.1 V across it with its sensor end at VREF
 vrx iinx 0 dc {vdd/2}
@@ -48,7 +49,7 @@ save v(iin) v(vref) v(vout) v(cal_done) i(vrx0) i(vrx1) i(vrx2) i(vrx3) i(vrx4) 
 * ngspice drops trtol to 1 wherever an XSPICE device sits, here the bridges and the logic, which
 * takes 60 % more time steps for the same figures; ngspice's own default of 7 is restored
 set xtrtol=7
-tran 100n 920u
+tran 100n 1280u
 
 let rk = vector(8)
 let k = 0
@@ -65,19 +66,17 @@ end
 let leak_pa = abs(leak)*1e12
 print leak_pa
 
-* segments: start time, range and current
-compose tstart values 120u 180u 240u 300u 360u 420u 480u 540u 600u 640u 680u 720u 760u 800u 840u 880u
+* segments: start time, range, current and length, each range change given 100 us
+compose tstart values 120u 180u 240u 340u 400u 500u 560u 660u 720u 820u 860u 960u 1000u 1100u 1140u 1240u
 compose ranges values 7 7 6 6 5 5 4 4 3 3 2 2 1 1 0 0
 compose amps values 0.1u 1u 1u 1.25u 1.25u 1.6667u 1.6667u 2.5u 2.5u 5u 5u 10u 10u 20u 20u 100u
+compose lengths values 60u 60u 100u 60u 100u 60u 100u 60u 100u 40u 100u 40u 100u 40u 100u 40u
 let drops = v(vref) - v(vout)
 let swings = abs(v(iin) - v(vref))
 let worst_pct = 0
 let m = 0
 while m < 16
-  let t2 = tstart[m] + 40u
-  if m < 8
-    let t2 = tstart[m] + 60u
-  end
+  let t2 = tstart[m] + lengths[m]
   let t1 = t2 - 2u
   let t0 = tstart[m]
   meas tran drop avg drops from=$&t1 to=$&t2

@@ -18,24 +18,26 @@ vst2 st2 0 {vddd*(floor(code/4)%2)}
 vst1 st1 0 {vddd*(floor(code/2)%2)}
 vst0 st0 0 {vddd*(code%2)}
 * The range levels follow the node RNGV, which a bench can step through the ranges by altering the
-* pwl of vrng; range 7 also holds above it.
+* pwl of vrng; range 7 also holds above it. A bench that changes range as the logic does lets RNGOLD
+* follow later: the force gates of both nodes' ranges are on, and the sense gate follows RNGOLD.
 vrng rngv 0 dc {rng} pwl(0 {rng} 1 {rng})
-bsf7 sf7 0 v = {vddd*frc} * (v(rngv) > 6.5)
-bsf6 sf6 0 v = {vddd*frc} * (abs(v(rngv) - 6) < 0.5)
-bsf5 sf5 0 v = {vddd*frc} * (abs(v(rngv) - 5) < 0.5)
-bsf4 sf4 0 v = {vddd*frc} * (abs(v(rngv) - 4) < 0.5)
-bsf3 sf3 0 v = {vddd*frc} * (abs(v(rngv) - 3) < 0.5)
-bsf2 sf2 0 v = {vddd*frc} * (abs(v(rngv) - 2) < 0.5)
-bsf1 sf1 0 v = {vddd*frc} * (abs(v(rngv) - 1) < 0.5)
-bsf0 sf0 0 v = {vddd*frc} * (abs(v(rngv) - 0) < 0.5)
-bss7 ss7 0 v = {vddd*sns} * (v(rngv) > 6.5)
-bss6 ss6 0 v = {vddd*sns} * (abs(v(rngv) - 6) < 0.5)
-bss5 ss5 0 v = {vddd*sns} * (abs(v(rngv) - 5) < 0.5)
-bss4 ss4 0 v = {vddd*sns} * (abs(v(rngv) - 4) < 0.5)
-bss3 ss3 0 v = {vddd*sns} * (abs(v(rngv) - 3) < 0.5)
-bss2 ss2 0 v = {vddd*sns} * (abs(v(rngv) - 2) < 0.5)
-bss1 ss1 0 v = {vddd*sns} * (abs(v(rngv) - 1) < 0.5)
-bss0 ss0 0 v = {vddd*sns} * (abs(v(rngv) - 0) < 0.5)
+vrngold rngold 0 dc {rng} pwl(0 {rng} 1 {rng})
+bsf7 sf7 0 v = {vddd*frc} * max(v(rngv) > 6.5, v(rngold) > 6.5)
+bsf6 sf6 0 v = {vddd*frc} * max(abs(v(rngv) - 6) < 0.5, abs(v(rngold) - 6) < 0.5)
+bsf5 sf5 0 v = {vddd*frc} * max(abs(v(rngv) - 5) < 0.5, abs(v(rngold) - 5) < 0.5)
+bsf4 sf4 0 v = {vddd*frc} * max(abs(v(rngv) - 4) < 0.5, abs(v(rngold) - 4) < 0.5)
+bsf3 sf3 0 v = {vddd*frc} * max(abs(v(rngv) - 3) < 0.5, abs(v(rngold) - 3) < 0.5)
+bsf2 sf2 0 v = {vddd*frc} * max(abs(v(rngv) - 2) < 0.5, abs(v(rngold) - 2) < 0.5)
+bsf1 sf1 0 v = {vddd*frc} * max(abs(v(rngv) - 1) < 0.5, abs(v(rngold) - 1) < 0.5)
+bsf0 sf0 0 v = {vddd*frc} * max(abs(v(rngv) - 0) < 0.5, abs(v(rngold) - 0) < 0.5)
+bss7 ss7 0 v = {vddd*sns} * (v(rngold) > 6.5)
+bss6 ss6 0 v = {vddd*sns} * (abs(v(rngold) - 6) < 0.5)
+bss5 ss5 0 v = {vddd*sns} * (abs(v(rngold) - 5) < 0.5)
+bss4 ss4 0 v = {vddd*sns} * (abs(v(rngold) - 4) < 0.5)
+bss3 ss3 0 v = {vddd*sns} * (abs(v(rngold) - 3) < 0.5)
+bss2 ss2 0 v = {vddd*sns} * (abs(v(rngold) - 2) < 0.5)
+bss1 ss1 0 v = {vddd*sns} * (abs(v(rngold) - 1) < 0.5)
+bss0 ss0 0 v = {vddd*sns} * (abs(v(rngold) - 0) < 0.5)
 
 * 100 Ohm of source impedance on every pin
 riso siso ISO 100

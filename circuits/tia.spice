@@ -15,8 +15,11 @@ xcore VDDA VSS IIN VREF OUTC vbp vbpc t5 t4 t3 t2 t1 t0 t5_b t4_b t3_b t2_b t1_b
 * feedback resistors and range gates
 xfb IIN re0 re1 re2 re3 re4 re5 re6 re7 VSS fbarray
 xsel VDDA VSS VREF OUTL VOUT re0 re1 re2 re3 re4 re5 re6 re7
-+ f0 f1 f2 f3 f4 f5 f6 f7 f0_b f1_b f2_b f3_b f4_b f5_b f6_b f7_b
++ g0 g1 g2 g3 g4 g5 g6 g7 f0_b f1_b f2_b f3_b f4_b f5_b f6_b f7_b
 + s0 s1 s2 s3 s4 s5 s6 s7 s0_b s1_b s2_b s3_b s4_b s5_b s6_b s7_b rangesel
+
+* slew-limited force-gate drives, fast while IIN is parked
+xdrv VDDA VSS vbn parkh parkh_b f0_b f1_b f2_b f3_b f4_b f5_b f6_b f7_b g0 g1 g2 g3 g4 g5 g6 g7 gatedrive
 
 * comparator back to the logic
 xlsd VDDA VDDD VSS OUTL VREF vbn cmpe cmpe_b cmp_a lsdown
@@ -105,7 +108,7 @@ xwvbpc vbpc VSS cparasitic c=20f
 xwvbn vbn VSS cparasitic c=40f
 xwvbnc vbnc VSS cparasitic c=20f
 xwcmp cmp_a VSS cparasitic c=10f
-* Each shifter output runs about 50 um to its gate.
+* Each shifter output, and each force drive, runs about 50 um to its gate.
 xwiso isoh VSS cparasitic c=10f
 xwpark parkh VSS cparasitic c=10f
 xwtie tieh VSS cparasitic c=10f
@@ -115,14 +118,14 @@ xwcalh calh VSS cparasitic c=10f
 xwcalhb calh_b VSS cparasitic c=10f
 xwgc gch VSS cparasitic c=10f
 xwgcb gch_b VSS cparasitic c=10f
-xwf0 f0 VSS cparasitic c=10f
-xwf1 f1 VSS cparasitic c=10f
-xwf2 f2 VSS cparasitic c=10f
-xwf3 f3 VSS cparasitic c=10f
-xwf4 f4 VSS cparasitic c=10f
-xwf5 f5 VSS cparasitic c=10f
-xwf6 f6 VSS cparasitic c=10f
-xwf7 f7 VSS cparasitic c=10f
+xwg0 g0 VSS cparasitic c=10f
+xwg1 g1 VSS cparasitic c=10f
+xwg2 g2 VSS cparasitic c=10f
+xwg3 g3 VSS cparasitic c=10f
+xwg4 g4 VSS cparasitic c=10f
+xwg5 g5 VSS cparasitic c=10f
+xwg6 g6 VSS cparasitic c=10f
+xwg7 g7 VSS cparasitic c=10f
 xws0 s0 VSS cparasitic c=10f
 xws1 s1 VSS cparasitic c=10f
 xws2 s2 VSS cparasitic c=10f
@@ -145,6 +148,7 @@ xopen VDDA VDDD VSS IIN VREF IBIAS VOUT OUT OUT CMP ISO PARK TIE FOL CMP_EN CAL_
 .include "core.spice"
 .include "fbarray.spice"
 .include "rangesel.spice"
+.include "gatedrive.spice"
 .include "lsup.spice"
 .include "lsdown.spice"
 .include "gaincal.spice"

@@ -27,3 +27,8 @@ export CTS_BUF_DISTANCE = 100
 
 # Decap cells break rule M1.b, so the fill is filler cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# CTS balances the clock tree with dummy-load cells whose outputs have no net, which the SPEF
+# check of sta.tcl refuses, so the stock arguments are restated with dummy loads turned off.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -dont_use_dummy_load

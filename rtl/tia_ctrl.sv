@@ -4,12 +4,13 @@
 // approximation: each trim bit, MSB first, gets a follower clock that settles
 // OUT at VREF + Vos with the trial code, then a compare clock at whose end the
 // bit is kept if OUT is above VREF. A last follower clock without the half-step
-// element and a clock that swaps the park switch for the isolation switch and
-// closes the force gate precede cal_done. RANGE is only followed after cal_done,
-// and a new force and sense pair closes one clock before the old one opens.
-// GAIN_CAL turns the gain-calibration source on at a rise seen after cal_done
-// and off when it falls or at a reset, so a level held through reset or
-// calibration does nothing until it is lowered and raised again.
+// element, which opens with the force and sense gates of the host's range, and
+// a clock that swaps the park switch for the isolation switch precede cal_done.
+// After that a new range turns its force gate on, moves the sense gate over
+// once that gate has ramped on, and lets the old gate ramp off before the next
+// change. GAIN_CAL turns the gain-calibration source on at a rise seen after
+// cal_done and off when it falls or at a reset, so a level held through reset
+// or calibration does nothing until it is lowered and raised again.
 module tia_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -45,14 +46,31 @@ module tia_ctrl (
 
   assign reset_sync_n = reset_pipe[1];
 
-  // range synchroniser
-  // It needs no reset because nothing reads it before cal_done.
-  logic [2:0] range_meta, range_sync;
+  // range synchroniser and previous sample
+  // They need no reset because nothing they feed is used before the gates close
+  // at FINAL_FOLLOWER, long after the pins have filled them.
+  logic [2:0] range_meta, range_sync, range_last;
 
   always_ff @(posedge clk) begin
     range_meta <= range;
     range_sync <= range_meta;
+    range_last <= range_sync;
   end
+
+  // accepted range
+  // The host's three pins never move at one instant, so a clock edge between
+  // them shows a third code in one sample. We take a code only when two
+  // successive samples agree, which holds while the bits land within half a
+  // clock of each other, and use the agreeing code in the same clock.
+  logic       agree;
+  logic [2:0] accepted, target;
+
+  assign agree  = range_sync == range_last;
+  assign target = agree ? range_sync : accepted;
+
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) accepted <= 3'd7;
+    else if (agree)    accepted <= range_sync;
 
   // sequencer
   logic [3:0] step, step_next;
@@ -91,21 +109,44 @@ module tia_ctrl (
       if (decision != 3'd5) trim[3'd4 - decision] <= 1'b1;
     end
 
-  // range decode, make before break
-  logic [2:0] selected;
-  logic [7:0] sense_next;
+  // waits that cover a force gate's ramp at 3.6 V, in clocks
+  localparam int ON_CLOCKS  = 9;
+  localparam int OFF_CLOCKS = 8;
+  localparam int WAIT_BITS  = $clog2(ON_CLOCKS > OFF_CLOCKS ? ON_CLOCKS : OFF_CLOCKS);
 
-  assign sense_next = (8'd1 << selected) | (cal_done ? 8'd1 << range_sync : 8'd0);
+  // range change, make before break
+  logic [7:0]           target_sel, incoming;
+  logic                 close_gates, making, start, moving;
+  logic [WAIT_BITS-1:0] wait_count;
 
+  assign target_sel  = 8'd1 << target;
+  assign incoming    = force_sel & ~sense_sel;
+  assign close_gates = step == LAST_COMPARE;
+  assign making      = incoming != 8'h00;
+  assign start       = cal_done && !making && wait_count == '0 && !sense_sel[target];
+  assign moving      = making && wait_count == '0;
+
+  // clocks left in a gate ramp
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n)         wait_count <= '0;
+    else if (start)            wait_count <= WAIT_BITS'(ON_CLOCKS - 1);
+    else if (moving)           wait_count <= WAIT_BITS'(OFF_CLOCKS - 1);
+    else if (wait_count != '0) wait_count <= wait_count - 1'b1;
+
+  // force and sense gates
+  // We close both on one edge because park still holds the gate drive fast there.
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      selected  <= 3'd7;
-      sense_sel <= 8'h80;
       force_sel <= 8'h00;
-    end else begin
-      if (cal_done) selected <= range_sync;
-      sense_sel <= sense_next;
-      force_sel <= (step_next >= CLOSE) ? sense_next : 8'h00;
+      sense_sel <= 8'h80;
+    end else if (close_gates) begin
+      force_sel <= target_sel;
+      sense_sel <= target_sel;
+    end else if (start) begin
+      force_sel <= force_sel | target_sel;
+    end else if (moving) begin
+      force_sel <= incoming;
+      sense_sel <= incoming;
     end
 
   // gain calibration synchroniser and previous level

@@ -42,5 +42,7 @@ fi
 
 failures=$(figure failures "$out/tb_tia_ctrl.log")
 unknowns=$(figure reset_unknowns "$out/tb_tia_ctrl_reset.log")
+skew=$(figure skew_selections "$out/tb_tia_ctrl.log")
 echo "$failures"
 echo "$unknowns"
+echo "$skew"

@@ -8,6 +8,18 @@ module tb_tia_ctrl;
   localparam int CAL_CLOCKS = 16;
   localparam int MAX_CASES = 2048;
 
+  // gate waits in clocks, as in the RTL
+  localparam int ON_CLOCKS = 9;
+  localparam int OFF_CLOCKS = 8;
+
+  // A code first sampled at edge k turns its force gate on at edge k + 3, or
+  // when a change under way ends, and such a change can start as late as edge
+  // k + 2. A code that waits for a change was last seen at two successive edges
+  // at most HELD_CLOCKS before its gate turns on.
+  localparam int REACH_CLOCKS = 2 + 2 * ON_CLOCKS + OFF_CLOCKS;
+  localparam int HELD_CLOCKS = 2 + ON_CLOCKS + OFF_CLOCKS;
+  localparam int HISTORY = 64;
+
   // pins, through the cosimulation wrapper
   logic       clk = 1'b0;
   logic       rst_n;
@@ -34,9 +46,9 @@ module tb_tia_ctrl;
 
   // checks, counted by kind
   typedef enum int {
-    SEQUENCE, CODE, RESIDUAL, CAL_DONE_TIMING, RANGE_IGNORED, RANGE_DECODE,
-    MAKE_BEFORE_BREAK, RESET_STATE, EDGE_ALIGNED, GAIN_CAL_READ, GAIN_CAL_IGNORED,
-    GAIN_CAL_RESET, CASE_LIST, KINDS
+    SEQUENCE, CODE, RESIDUAL, CAL_DONE_TIMING, RANGE_IGNORED, CLOSE_RANGE, SELECTION,
+    MAKE_BEFORE_BREAK, ON_WAIT, OFF_WAIT, RANGE_HELD, RANGE_REACHED, RESET_STATE,
+    EDGE_ALIGNED, GAIN_CAL_READ, GAIN_CAL_IGNORED, GAIN_CAL_RESET, CASE_LIST, KINDS
   } kind_t;
 
   int failures = 0;
@@ -51,8 +63,13 @@ module tb_tia_ctrl;
       RESIDUAL:          return "residual";
       CAL_DONE_TIMING:   return "cal_done_timing";
       RANGE_IGNORED:     return "range_ignored";
-      RANGE_DECODE:      return "range_decode";
+      CLOSE_RANGE:       return "close_range";
+      SELECTION:         return "selection";
       MAKE_BEFORE_BREAK: return "make_before_break";
+      ON_WAIT:           return "on_wait";
+      OFF_WAIT:          return "off_wait";
+      RANGE_HELD:        return "range_held";
+      RANGE_REACHED:     return "range_reached";
       RESET_STATE:       return "reset_state";
       EDGE_ALIGNED:      return "edge_aligned";
       GAIN_CAL_READ:     return "gain_cal_read";
@@ -132,8 +149,6 @@ module tb_tia_ctrl;
   bit         monitor_on = 1'b0;
   int         edges = 0;
   int         final_code;
-  logic [2:0] range_at_edge [0:7];
-  logic [7:0] last_force;
 
   // GAIN_CAL high since which edge, -1 while low and 0 if since before the release
   int gain_cal_since = -1;
@@ -143,19 +158,31 @@ module tb_tia_ctrl;
   bit reset_in_read = 1'b0;
   int gain_cal_high_clocks [KINDS];
 
-  always @(posedge clk)
+  // RANGE at every edge, reset or not, and the edge since which it has been steady
+  int         clock_count = 0;
+  int         steady_since = 0;
+  logic [2:0] pins_at [0:HISTORY-1];
+
+  always @(posedge clk) begin
+    clock_count++;
+    pins_at[clock_count % HISTORY] = range;
+    if (range !== pins_at[(clock_count - 1) % HISTORY]) steady_since = clock_count;
     if (monitor_on) begin
       edges++;
-      range_at_edge[edges % 8] = range;
       if (gain_cal !== 1'b1)
         gain_cal_since = -1;
       else if (gain_cal_since < 0)
         gain_cal_since = edges == 1 ? 0 : edges;
       gain_cal_since_at_edge[edges % 8] = gain_cal_since;
     end
+  end
 
-  function automatic logic [2:0] followed_range(input int n);
-    return n <= 14 ? 3'd7 : range_at_edge[n % 8];
+  // on RANGE at two successive edges, the later one at least two edges back
+  function automatic bit held(input int code);
+    for (int m = clock_count - HELD_CLOCKS; m <= clock_count - 3; m++)
+      if (m >= 1 && pins_at[m % HISTORY] === code[2:0] && pins_at[(m + 1) % HISTORY] === code[2:0])
+        return 1'b1;
+    return 1'b0;
   endfunction
 
   function automatic logic [5:0] trial_code(input int decision, input int code);
@@ -164,20 +191,102 @@ module tb_tia_ctrl;
     return (code & decided_mask) | (32 >> decision);
   endfunction
 
-  function automatic int ones(input logic [7:0] bits);
-    int count;
-    count = 0;
-    for (int i = 0; i < 8; i++) count += bits[i];
-    return count;
+  function automatic int bit_index(input logic [7:0] one_hot);
+    for (int i = 0; i < 8; i++) if (one_hot[i] === 1'b1) return i;
+    return -1;
   endfunction
+
+  // range gates
+  // The calibration closes on the range of the last agreed samples at step 12.
+  // After cal_done every change is checked against the clock before.
+  logic [7:0] last_force, last_sense, close_sel;
+  int         rise_clock [0:7];
+  int         drop_clock;
+  int         changes = 0;
+  int         queued = 0;
+
+  // skewed writes, counted apart from the failures
+  bit         skew_window = 1'b0;
+  logic [7:0] skew_allowed;
+  int         skew_selections = 0;
+
+  task automatic check_range(input int n, input int step);
+    logic [2:0] first, last;
+    logic [7:0] rises, drops;
+    bit steady;
+
+    if (step < 12) begin
+      check(force_sel === 8'h00 && sense_sel === 8'h80, RANGE_IGNORED,
+            $sformatf("edge %0d: force %b sense %b before the close", n, force_sel, sense_sel));
+    end else if (step == 12) begin
+      first = pins_at[(clock_count - 5) % HISTORY];
+      last = pins_at[clock_count % HISTORY];
+      steady = 1'b1;
+      for (int back = 0; back <= 5; back++) steady &= pins_at[(clock_count - back) % HISTORY] === last;
+      close_sel = sense_sel;
+      check(force_sel === sense_sel && (sense_sel === 8'd1 << last ||
+                                        !steady && sense_sel === 8'd1 << first), CLOSE_RANGE,
+            $sformatf("edge %0d: closed with force %b sense %b, RANGE %0d then %0d",
+                      n, force_sel, sense_sel, first, last));
+      check(held(bit_index(sense_sel)), RANGE_HELD,
+            $sformatf("edge %0d: closed on %b, not held on RANGE", n, sense_sel));
+      rise_clock[bit_index(force_sel) & 7] = clock_count;
+    end else if (step <= 14) begin
+      check(force_sel === close_sel && sense_sel === close_sel, CLOSE_RANGE,
+            $sformatf("edge %0d: force %b sense %b before cal_done, closed on %b",
+                      n, force_sel, sense_sel, close_sel));
+    end
+
+    // once closed
+    if (step >= 12) begin
+      check(!$isunknown(force_sel) && !$isunknown(sense_sel) && $onehot(sense_sel) &&
+            force_sel !== 8'h00 && $countones(force_sel) <= 2, SELECTION,
+            $sformatf("edge %0d: force %b sense %b", n, force_sel, sense_sel));
+      check((force_sel & sense_sel) === sense_sel, MAKE_BEFORE_BREAK,
+            $sformatf("edge %0d: force %b misses sense %b", n, force_sel, sense_sel));
+    end
+
+    // changes after cal_done
+    if (step >= 15) begin
+      rises = force_sel & ~last_force;
+      drops = last_force & ~force_sel;
+      check(drops === (sense_sel !== last_sense ? last_sense : 8'h00), MAKE_BEFORE_BREAK,
+            $sformatf("edge %0d: force %b to %b while sense %b to %b",
+                      n, last_force, force_sel, last_sense, sense_sel));
+      if (sense_sel !== last_sense)
+        check((last_force & sense_sel) !== 8'h00 &&
+              clock_count - rise_clock[bit_index(sense_sel) & 7] >= ON_CLOCKS, ON_WAIT,
+              $sformatf("edge %0d: sense to %b, %0d clocks after its force gate", n, sense_sel,
+                        clock_count - rise_clock[bit_index(sense_sel) & 7]));
+      if (drops !== 8'h00) drop_clock = clock_count;
+      for (int i = 0; i < 8; i++)
+        if (rises[i]) begin
+          rise_clock[i] = clock_count;
+          changes++;
+          if (clock_count - drop_clock == OFF_CLOCKS) queued++;
+          check(clock_count - drop_clock >= OFF_CLOCKS, OFF_WAIT,
+                $sformatf("edge %0d: force %0d on %0d clocks after a gate dropped", n, i,
+                          clock_count - drop_clock));
+          check(held(i), RANGE_HELD, $sformatf("edge %0d: force %0d on, not held on RANGE", n, i));
+        end
+
+      last = pins_at[clock_count % HISTORY];
+      if (step >= 15 + ON_CLOCKS && clock_count - steady_since >= REACH_CLOCKS)
+        check(force_sel === 8'd1 << last && sense_sel === 8'd1 << last, RANGE_REACHED,
+              $sformatf("edge %0d: force %b sense %b, RANGE %0d for %0d clocks", n, force_sel,
+                        sense_sel, last, clock_count - steady_since));
+    end
+    last_force = force_sel;
+    last_sense = sense_sel;
+
+    if (skew_window && ((force_sel | sense_sel) & ~skew_allowed) !== 8'h00) skew_selections++;
+  endtask
 
   task automatic check_clock(input int n);
     int step, since;
     kind_t kind;
-    logic [7:0] selected;
     logic [5:0] code;
     step = n < 2 ? 0 : n - 2;
-    selected = n < 3 ? 8'h80 : (8'd1 << followed_range(n - 2)) | (8'd1 << followed_range(n - 3));
     code = step <= 11 ? trial_code(step / 2, final_code) : final_code[5:0];
 
     check(fol      === (step % 2 == 0 && step <= 12), SEQUENCE, $sformatf("edge %0d: fol %b", n, fol));
@@ -189,21 +298,7 @@ module tb_tia_ctrl;
     check(cal_done === (step >= 14), SEQUENCE, $sformatf("edge %0d: cal_done %b", n, cal_done));
     check(trim === code, SEQUENCE, $sformatf("edge %0d: trim %b, expected %b", n, trim, code));
 
-    // RANGE is first seen on the edge after cal_done
-    check(sense_sel === selected, step <= 14 ? RANGE_IGNORED : RANGE_DECODE,
-          $sformatf("edge %0d: sense_sel %b, expected %b", n, sense_sel, selected));
-    check(force_sel === (step >= 13 ? selected : 8'h00), step <= 14 ? RANGE_IGNORED : RANGE_DECODE,
-          $sformatf("edge %0d: force_sel %b, expected %b", n, force_sel, selected));
-
-    // make before break, once the loop is closed
-    if (step >= 14) begin
-      check(force_sel === sense_sel, MAKE_BEFORE_BREAK, $sformatf("edge %0d: force and sense differ", n));
-      check(ones(force_sel) >= 1 && ones(force_sel) <= 2, MAKE_BEFORE_BREAK,
-            $sformatf("edge %0d: %0d force gates on", n, ones(force_sel)));
-      check((force_sel & last_force) != 8'h00, MAKE_BEFORE_BREAK,
-            $sformatf("edge %0d: force %b shares no gate with %b", n, force_sel, last_force));
-    end
-    last_force = force_sel;
+    check_range(n, step);
 
     // The source follows GAIN_CAL two edges late, from a rise that the edge
     // register sees after cal_done, which is a rise at edge 15 or later.
@@ -247,6 +342,8 @@ module tb_tia_ctrl;
     edges = 0;
     gain_cal_since = -1;
     last_force = 8'h00;
+    last_sense = 8'h80;
+    drop_clock = -HISTORY;
     monitor_on = 1'b1;
   endtask
 
@@ -261,9 +358,10 @@ module tb_tia_ctrl;
 
   // range changes after calibration
   task automatic change_range(input int pattern);
-    logic [2:0] target;
+    logic [2:0] target, previous;
     target = random_below(8);
-    case (pattern % 4)
+    previous = range;
+    case (pattern % 6)
       0: begin
         @(posedge clk);
         #(1 + random_below(3998));
@@ -294,8 +392,26 @@ module tb_tia_ctrl;
         #(1 + random_below(3998));
         range = ~range;
       end
+      4: begin
+        // a second code while the first change is under way
+        @(posedge clk);
+        #(1 + random_below(3998));
+        range = target;
+        repeat (3 + random_below(ON_CLOCKS + OFF_CLOCKS)) @(posedge clk);
+        #(1 + random_below(3998));
+        range = random_below(8);
+      end
+      5: begin
+        // a code held over two edges, then the previous one again
+        @(posedge clk);
+        #(1 + random_below(3998));
+        range = target;
+        repeat (2) @(posedge clk);
+        #(1 + random_below(3998));
+        range = previous;
+      end
     endcase
-    repeat (5) @(posedge clk);
+    repeat (5 + random_below(REACH_CLOCKS)) @(posedge clk);
   endtask
 
   // GAIN_CAL moves away from clock edges
@@ -358,13 +474,14 @@ module tb_tia_ctrl;
 
   // one calibration from a reset in operation
   int  case_count = 0;
+  int  late_moves = 0;
   time done_time;
 
   always @(posedge cal_done) done_time = $time;
 
   task automatic calibrate(input int offset, input int step, input int listed_code);
     time release_time, first_edge;
-    int delay_ns, residual, raise_clock;
+    int delay_ns, residual, raise_clock, late_edge;
     bit in_reach;
     plan_t plan;
 
@@ -394,11 +511,14 @@ module tb_tia_ctrl;
     release_reset(delay_ns, release_time);
     first_edge = release_time - delay_ns + PERIOD_NS;
 
-    // RANGE must be ignored until cal_done
+    // RANGE moves freely up to edge 8, stays for the close at edge 14, and in
+    // some cases moves once more after edge 10, 11, 12 or 13
+    late_edge = case_count % 7 == 3 ? 10 + random_below(4) : 0;
     for (int i = 0; i < CAL_CLOCKS - 2; i++) begin
       @(posedge clk);
       #(1 + random_below(PERIOD_NS - 2));
-      if (random_below(2)) range = random_below(8);
+      if (i < 8 && random_below(2)) range = random_below(8);
+      if (i + 1 == late_edge) range = range ^ (3'd1 + 3'(random_below(7)));
       if (plan == RAISED_IN_CALIBRATION && i == raise_clock) gain_cal = 1'b1;
     end
     repeat (4) @(posedge clk);
@@ -423,8 +543,84 @@ module tb_tia_ctrl;
       check(trim === (offset > 0 ? 6'd63 : 6'd0), CODE,
             $sformatf("offset %0d uV beyond reach: code %0d", offset, trim));
 
+    // a close on the code before a late move is put right
+    if (late_edge > 0) begin
+      repeat (REACH_CLOCKS - 4) @(posedge clk);
+      @(negedge clk);
+      check(force_sel === 8'd1 << range && sense_sel === 8'd1 << range, CLOSE_RANGE,
+            $sformatf("force %b sense %b %0d clocks after RANGE moved to %0d near the close",
+                      force_sel, sense_sel, REACH_CLOCKS + 14 - late_edge, range));
+      late_moves++;
+    end
+
     gain_calibration(plan, case_count);
     case_count++;
+  endtask
+
+  // Skewed writes: the three bits land up to half a clock apart, in a given
+  // order and at a given phase after an edge, and every clock that selects a
+  // third range is counted until the change has ended.
+  int skew_changes = 0;
+  int third_codes = 0;
+
+  task automatic skewed_change(input logic [2:0] target, input int phase_ns, input int middle_ns,
+                               input int last_ns, input int first, input int second, input int third);
+    int started;
+    logic [2:0] previous;
+    previous = range;
+    skew_allowed = (8'd1 << range) | (8'd1 << target);
+    @(posedge clk);
+    #(phase_ns);
+    skew_window = 1'b1;
+    started = clock_count;
+    range[first] = target[first];
+    #(middle_ns);
+    range[second] = target[second];
+    #(last_ns - middle_ns);
+    range[third] = target[third];
+    if (clock_count > started && pins_at[clock_count % HISTORY] !== previous &&
+        pins_at[clock_count % HISTORY] !== target)
+      third_codes++;
+
+    // ended once sense and force sit on the new range and the old gate has had
+    // its wait, or at the latest time a correct controller could need
+    do begin
+      @(negedge clk);
+      #1;
+    end while (!(force_sel === 8'd1 << target && sense_sel === 8'd1 << target &&
+                 clock_count - drop_clock >= OFF_CLOCKS) &&
+               clock_count - started <= REACH_CLOCKS + OFF_CLOCKS + 1);
+    skew_window = 1'b0;
+    skew_changes++;
+  endtask
+
+  // every phase in steps of 250 ns, spreads up to 2 us, every distinct order,
+  // both ways between codes that differ in every bit
+  // Every write lands an odd multiple of 125 ns after an edge, so never on one.
+  task automatic skewed_writes();
+    logic [2:0] codes [0:3];
+    int orders [0:5][0:2];
+    codes = '{3'b011, 3'b000, 3'b001, 3'b010};
+    orders = '{'{0, 1, 2}, '{0, 2, 1}, '{1, 0, 2}, '{1, 2, 0}, '{2, 0, 1}, '{2, 1, 0}};
+    for (int pair = 0; pair < 4; pair++) begin
+      @(posedge clk);
+      #(PERIOD_NS / 4);
+      range = codes[pair];
+      repeat (REACH_CLOCKS + OFF_CLOCKS) @(posedge clk);
+      for (int phase = 0; phase < 16; phase++)
+        for (int last = 0; last <= 8; last++)
+          for (int middle = 0; middle <= 2; middle++)
+            for (int order = 0; order < 6; order++) begin
+              // bits that land together need one order only
+              if (last == 0 && middle > 0) continue;
+              if ((middle == 0 || last == 0) && orders[order][0] > orders[order][1]) continue;
+              if ((middle == 2 || last == 0) && orders[order][1] > orders[order][2]) continue;
+              skewed_change(~codes[pair], 125 + 250 * phase, 250 * (last * middle / 2), 250 * last,
+                            orders[order][0], orders[order][1], orders[order][2]);
+              skewed_change(codes[pair], 125 + 250 * phase, 250 * (last * middle / 2), 250 * last,
+                            orders[order][0], orders[order][1], orders[order][2]);
+            end
+    end
   endtask
 
   // listed cases
@@ -481,6 +677,8 @@ module tb_tia_ctrl;
     for (int i = 0; i < 100; i++)
       calibrate(random_below(36001) - 18000, 2 * (200 + random_below(81)), -1);
 
+    skewed_writes();
+
     // every kind must have run, and each gain case with GAIN_CAL high
     for (int kind = 0; kind < KINDS; kind++)
       check(checks[kind] > 0, kind_t'(kind), "no check of this kind ran");
@@ -488,13 +686,19 @@ module tb_tia_ctrl;
     check(gain_cal_high_clocks[GAIN_CAL_IGNORED] > 0, GAIN_CAL_IGNORED, "no held level was ignored");
     check(gain_cal_high_clocks[GAIN_CAL_RESET] > 0, GAIN_CAL_RESET, "no level was held through a reset in a read");
 
-    $display("%0d calibrations", case_count);
+    check(queued > 0, OFF_WAIT, "no change waited for the one before");
+    check(late_moves > 0, CLOSE_RANGE, "RANGE never moved near the close");
+
+    $display("%0d calibrations, %0d with RANGE moved near the close", case_count, late_moves);
+    $display("%0d range changes, %0d of them started as the one before ended", changes, queued);
+    $display("%0d skewed changes, %0d with a third code at an edge", skew_changes, third_codes);
     $display("GAIN_CAL high on %0d clocks of reads, %0d ignored, %0d held through a reset in a read",
              gain_cal_high_clocks[GAIN_CAL_READ], gain_cal_high_clocks[GAIN_CAL_IGNORED],
              gain_cal_high_clocks[GAIN_CAL_RESET]);
     for (int kind = 0; kind < KINDS; kind++)
       $display("kind %s failed %0d of %0d", kind_name(kind_t'(kind)), failed[kind], checks[kind]);
     $display("failures = %0d", failures);
+    $display("skew_selections = %0d", skew_selections);
     $finish;
   end
 

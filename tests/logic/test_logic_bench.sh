@@ -62,15 +62,29 @@ expect half_step_left_on "$(caught_by residual)" \
   -e 's/cal_half <= step_next < FINAL_FOLLOWER;/cal_half <= 1'"'"'b1;/'
 expect cal_done_late "$(caught_by cal_done_timing)" \
   -e 's/DONE           = 4.d14;/DONE           = 4'"'"'d15;/'
+expect trim_kept_over_reset "$(caught_by reset_state)" \
+  -e 's/if (!reset_sync_n) trim <= 6.b100000;/if (!reset_sync_n) trim <= trim;/'
+
+# range selection
 expect break_before_make "$(caught_by make_before_break)" \
-  -e 's/assign sense_next = .*/assign sense_next = 8'"'"'d1 << (cal_done ? range_sync : selected);/'
+  -e 's/force_sel <= force_sel | target_sel;/force_sel <= target_sel;/'
+expect old_force_dropped_before_sense "$(caught_by make_before_break)" \
+  -e 's/^    end else if (moving) begin$/    end else if (making \&\& wait_count == 1) begin\n      force_sel <= incoming;\n&/'
+expect on_wait_short "$(caught_by on_wait)" \
+  -e 's/localparam int ON_CLOCKS  = 9;/localparam int ON_CLOCKS  = 3;/'
+expect no_off_wait "$(caught_by off_wait)" \
+  -e 's/else if (moving)           wait_count <= .*/else if (moving)           wait_count <= '"'"'0;/'
 expect range_followed_in_calibration "$(caught_by range_ignored)" \
-  -e 's/if (cal_done) selected <= range_sync;/selected <= range_sync;/'
+  -e 's/assign start\( *\)= cal_done \&\& /assign start\1= /'
+expect close_on_seven "$(caught_by close_range)" \
+  -e 's/^\( *\)\(force\|sense\)_sel <= target_sel;/\1\2_sel <= 8'"'"'h80;/'
+expect no_range_agreement '^skew_selections = [1-9]' \
+  -e 's/assign agree  = range_sync == range_last;/assign agree  = 1'"'"'b1;/'
+expect range_one_flop_synchroniser "$(caught_by range_held)" \
+  -e 's/range_sync <= range_meta;/range_sync <= range;/'
 expect sense_from_pins "$(caught_by edge_aligned)" \
   -e '/sense_sel <= /d' \
   -e 's/^endmodule/  assign sense_sel = cal_done ? 8'"'"'d1 << range : 8'"'"'h80;\nendmodule/'
-expect trim_kept_over_reset "$(caught_by reset_state)" \
-  -e 's/if (!reset_sync_n) trim <= 6.b100000;/if (!reset_sync_n) trim <= trim;/'
 expect force_not_reset '^reset_unknowns = [1-9]' \
   -e 's/force_sel <= 8.h00;/force_sel <= force_sel;/'
 
@@ -91,8 +105,8 @@ expect gain_cal_kept_over_reset "$(caught_by gain_cal_reset)" \
   -e 's/if (!reset_sync_n) gain_cal_on <= 1.b0;/if (!reset_sync_n) gain_cal_on <= gain_cal_on;/'
 expect gain_cal_on_not_reset '^reset_unknowns = [1-9]' \
   -e 's/if (!reset_sync_n) gain_cal_on <= 1.b0;/if (!reset_sync_n) gain_cal_on <= gain_cal_on;/'
-expect range_forced_in_gain_cal "$(caught_by range_decode)" \
-  -e 's/if (cal_done) selected <= range_sync;/if (cal_done) selected <= gain_cal_on ? 3'"'"'d2 : range_sync;/'
+expect range_forced_in_gain_cal "$(caught_by range_held)" \
+  -e 's/assign target = agree ? range_sync : accepted;/assign target = gain_cal_on ? 3'"'"'d2 : agree ? range_sync : accepted;/'
 report
 
 # the bench must stop on a missing or garbled case list
@@ -124,7 +138,7 @@ fi
 # A slip the bench misses is listed, not fatal; the clean product must pass.
 echo "misses = $misses"
 figures=$(TIA_CTRL_OUT=$work/product bash "$root/scripts/logic_bench.sh")
-if [ "$figures" = $'failures = 0\nreset_unknowns = 0' ]; then
+if [ "$figures" = $'failures = 0\nreset_unknowns = 0\nskew_selections = 0' ]; then
   echo "clean: product"
 else
   echo "not clean: product"
