@@ -99,7 +99,7 @@ def report(run):
         "of the first table is signoff's own verdict for each row over all five crossings. A row with "
         "`at` ran at each of its points at every crossing, and the second table gives the range over them. "
         "The core (opamp, trimdac and calsw) is simulated from its extracted layout (build/gds/core.gds); "
-        "bias, fbarray, rangesel, lsup, lsdown and gaincal are on their schematics, which is why signoff marks "
+        "bias, fbarray, rangesel, gatedrive, lsup, lsdown and gaincal are on their schematics, which is why signoff marks "
         "each value 'schematic'.",
         "",
         "| Crossing | Process | VDDA (V) | Temperature (C) | Resistors and capacitors | VDDD (V) |",
