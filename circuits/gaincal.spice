@@ -22,6 +22,11 @@ XNG3 ng dp VSS VSS sg13_hv_nmos w=8u l=80u
 XNG4 ng dp VSS VSS sg13_hv_nmos w=8u l=80u
 XNG5 ng dp VSS VSS sg13_hv_nmos w=8u l=80u
 XNGC vbpg IBIAS ng VSS sg13_hv_nmos w=20u l=4u
+* As the supplies ramp, the 3200 um2 of channel forming under dp draws its
+* drain share of charge from ng, which lifted ng to 5.6 V above VDDA = 1.6 V
+* at ss, -20 C in simulation and stalled the transient there. 1 pF holds ng
+* below 1.1 V and puts the cascode's source pole near 8 MHz.
+XCNG ng VSS cap_cmim w=26u l=26u $ 1 pF
 
 * PMOS reference, five 10/50 units in a low-voltage cascode diode
 XPG1 pg vbpg VDDA VDDA sg13_hv_pmos w=10u l=50u $ 500 um2
@@ -34,6 +39,7 @@ XPGC vbpg vbpgc pg VDDA sg13_hv_pmos w=40u l=2u
 * cascode gate, 1 uA into a weak diode leaves the units 0.5 V of Vsd
 XNB nb dp VSS VSS sg13_hv_nmos w=8u l=80u
 XNBC vbpgc IBIAS nb VSS sg13_hv_nmos w=4u l=4u
+XCNB nb VSS cap_cmim w=26u l=26u $ 1 pF, for the same reason as ng
 XPB vbpgc vbpgc VDDA VDDA sg13_hv_pmos w=2u l=40u
 
 * feed of the bias block, 5 uA; the width takes out the shorter gate's extra current

@@ -121,7 +121,7 @@ def report(run):
                 most = max(entry[0] for entry in entries)
                 cells.append(number(least) if least == most else f"{number(least)} to {number(most)}")
             else:
-                cells.append("not run")
+                cells.append("no value")
         lines.append(f"| {row} | {unit} | {', '.join(sorted(netlists))} | " + " | ".join(cells) + " |")
     extras = extra_figures(run)
     if extras:
@@ -150,11 +150,12 @@ def main():
         print(" ".join(command), flush=True)
         revision = commit()
         result = subprocess.run(command, cwd=ROOT)
-        if result.returncode != 0:
-            sys.exit(f"crossings: signoff sim failed (exit {result.returncode})")
         (OUT / "revision.txt").write_text(revision + "\n")
+    # A run in which some crossing gave no value is still reported, and still fails.
     REPORT.write_text(report(OUT))
     print(f"wrote {REPORT.relative_to(ROOT)}")
+    if not args.report_only and result.returncode != 0:
+        sys.exit(f"crossings: signoff sim failed (exit {result.returncode})")
 
 
 if __name__ == "__main__":
