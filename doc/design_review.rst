@@ -6,7 +6,7 @@ and the specification. Each finding below names the case that fails, how serious
 built against it, and the bench or run that covers it. Findings D1 to D10 come from the first
 review; R2-1 comes from the second; V1 to V4 come from the review of the landed design, before the
 core was drawn; G1 to G5 come from the review of the one-point gain calibration, and G6 was found
-while it was built. The failing cases quote the reviews' own figures. Figures in
+while it was built; R1 to R5 come from the review of range changes and of the drawn macro. The failing cases quote the reviews' own figures. Figures in
 the fixes come from the runs named beside them; block runs outside CI are scratch decks of one
 block with ideal drives, which are not committed.
 
@@ -81,8 +81,10 @@ block with ideal drives, which are not committed.
    * - D9
      - A range change kicks the sensor node by up to 130 mV with make-before-break.
      - Minor
-     - The read bench prints the IIN excursion (kick_mv) of every step, and the README states it.
-     - read
+     - First the read bench printed the IIN excursion of every step. The kick turned out to be
+       charge sharing and larger than this estimate (R1), and the slew-limited gates of R1 replace
+       that.
+     - rangestep (R1)
    * - D10
      - Above full scale the loop clips and IIN leaves VREF.
      - Minor
@@ -213,3 +215,58 @@ block with ideal drives, which are not committed.
        0.11 %.
      - gain in mismatch; the model's copy_sigma_pct
        in the CI run of commit 5785fd6: model 0.114 % at tt; mean + 3 sigma of the gain rows 0.77 % at worst
+   * - R1
+     - A range change at a steady current kicks IIN by charge sharing: a fast gate pulls the new
+       branch's far end from IIN to OUT, the whole old drop below VREF, so IIN moves by 273, 391 and
+       168 mV at tt, slow and fast for 50 kOhm to 10 kOhm at 20 uA, and by 46 to 70 mV even for
+       1 MOhm to 800 kOhm at 1 uA.
+     - Blocks the own excursion row
+     - Every force gate has the same current-starved drive on both edges (circuits/gatedrive.spice):
+       30 nA from the VBN reference into about 0.3 pF (a MIM plate tops up each gate), about
+       0.1 V/us. OUT then follows the new gate as a source follower. The logic turns the new gate on,
+       moves the sense gate and turns the old gate off 9 clocks later, and waits 8 more before the
+       next change (rtl/tia_ctrl.sv). The drive is fast while PARK is high, since IIN is parked there.
+     - rangestep at every corner (own rows range_kick, 50 mV, and range_settle, 150 us) and the
+       planted fault drive_unlimited (the drive's current limit bypassed), which it catches at
+       274, 393 and 169 mV at tt, slow and fast, and the logic bench's skew count (logic_skew), which
+       catches the planted fault range_filter (89856 clocks with a third range); the loop bench prints the margin of the state with both gates on
+       (pm_both_deg, not held, doc/failures/loop-both-gates-margin.md)
+       in the CI run of commit f367973: excursion 12.0, 14.6 and 9.7 mV, settling 80.8, 92.4 and 79.5 us at tt, slow and fast; skew count 0
+   * - R2
+     - CAL_DONE rose with the loop still on 1 MOhm, and the logic then moved to RANGE. With RANGE at
+       000 and 20 uA applied at CAL_DONE, 1 MOhm clips at about 1 uA and IIN leaves VREF by more than
+       1 V until the 10 kOhm gate conducts; with slow ramps, moving the range before CAL_DONE would
+       cost 120 to 130 us.
+     - Risks cal_time, and a power-up fault that no row saw
+     - The force and sense gates of the range that RANGE selects close in the final follower clock,
+       while IIN is still parked on VREF and the drive is therefore fast, and the next clock swaps
+       the park switch for the isolation switch. CAL_DONE still rises on the sixteenth edge after the
+       release, and now means the loop is closed on the selected range. A ramp over 36 us at 3.6 V
+       would have put CAL_DONE near 98 us, too close to the 100 us of the specification.
+     - calrange at every corner (own rows calrange_residual, calrange_time and calrange_kick), with
+       RANGE at 000 and 20 uA switched on as CAL_DONE rises; cal at every corner for 1 MOhm
+       in the CI run of commit f367973: CAL_DONE 62.0 us at every corner, IIN excursion 14.8, 18.3 and 12.0 mV at tt, slow and fast
+   * - R3
+     - A range change outlasts the read bench's segments: the bench read 38 to 40 us after each
+       change, when the old gate would still be on and the current split between two branches.
+     - Blocks main_tt and main_corners as the bench stands
+     - Every read segment that follows a range change is 100 us long, the change time that the
+       datasheet gives, so each reading is taken with the old gate off. The gain bench changes range
+       as the logic does and waits 60 us longer (doc/failures/gain-bench-slow-gates.md).
+     - read at every corner, and range_settle of rangestep
+       in the CI run of commit f367973: worst read error 0.061, 0.115 and 0.162 % at tt, slow and fast, as before the change
+   * - R4
+     - The whole-macro LVS netlist held parts that no layout draws: 43 estimated wire loads and 30
+       kit buffers in tia.spice.
+     - Blocks the macro's LVS
+     - Not built yet: tia.spice is split into a netlist of devices and a simulation wrapper when the
+       macro is assembled, a later step on signoff/pending (drawn-blocks).
+     - the macro's LVS (not built yet)
+   * - R5
+     - The MIM plates, the strips with their link channels and the logic's 150 x 150 um flow die
+       put the macro near 0.27 to 0.28 mm2, over the first budget.
+     - Minor
+     - Not built yet: the MIM field is to stand over the resistor row and the budget counts the
+       logic at its flow die, in the drawn feedback array and the assembled macro (signoff/pending,
+       feedback-array and drawn-blocks).
+     - the macro's area figure (not built yet)

@@ -6,9 +6,10 @@ from one 100 kOhm rhigh unit) chosen by three range pins. The op-amp drives the 
 through a force gate and a separate sense gate takes the resistor's own end to VOUT, so the gate
 resistance sits inside the loop. At every reset release the control logic opens the loop, uses the
 op-amp as its own comparator, nulls its offset with a 6-bit trim DAC by successive approximation,
-then closes the loop on 1 MOhm and raises CAL_DONE. A rising edge on GAIN_CAL after CAL_DONE adds
-a 1 uA copy of IBIAS/5 into IIN, from which the host calibrates the absolute gain of every range at
-once. The analog part uses sg13_hv MOS, rhigh and cap_cmim on VDDA (3.0 to 3.6 V); the logic is
+then closes the loop on the range that RANGE selects and raises CAL_DONE. A range change ramps
+the new force gate on and the old one off at about 0.1 V/us, so the sensor node stays still. A
+rising edge on GAIN_CAL after CAL_DONE adds a 1 uA copy of IBIAS/5 into IIN, from which the host
+calibrates the absolute gain of every range at once. The analog part uses sg13_hv MOS, rhigh and cap_cmim on VDDA (3.0 to 3.6 V); the logic is
 sg13g2_stdcell on VDDD (1.2 V); it works from -20 to 85 C.
 
 The datasheet, doc/datasheet.md, gives the pins, the host's protocol and the electrical figures by
@@ -26,33 +27,39 @@ corner.
          +-- R_k || C_k --+--[force k]-------+-----------------+     |       | cmp
                           +--[sense k]-- VOUT o (2 pF)               |       |
               [lsup x 29] <---- one-hot ranges, trim, modes (1.2 V) -+       |
+              [gatedrive] ramps every force gate at 0.1 V/us                 |
               [lsdown]    <---- OUT, enabled only in calibration ------------+
 ```
 
 ## Results
 
 Every figure below comes from one run, unless it names another: `taskset -c 0,1 bash .ci/run` on a
-clean clone of commit b7c2894 with an empty HOME, which ran `signoff run signoff/core.toml` and
-`signoff run signoff/tia.toml`, both to SIGNOFF PASS. Pinned to two cores it took 35.3 minutes and
-69.4 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a budget of 80
-minutes and 150 CPU-minutes. The same commit on all 8 cores took 11.3 minutes (78.9 CPU-minutes),
-with the same figures. The same two-core run on commit 97a095d, which changes only documents and
-comments, took 35.6 minutes and 69.7 CPU-minutes, again SIGNOFF PASS with the same figures. Where the two-core run spent its time, summed over each bench's runs from the
-run folders' file times:
+clean clone of commit f367973 with an empty HOME, which ran `signoff run signoff/core.toml` and
+`signoff run signoff/tia.toml`, both to SIGNOFF PASS. Pinned to two cores it took 70.3 minutes and
+131.6 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a budget of 80
+minutes and 150 CPU-minutes; mismatch runs of other seeds shared the machine's other six cores
+meanwhile. The same commit on all 8 cores took 25.2 minutes (132.4 CPU-minutes), against the
+budget of 30, with the same figures (values.csv compared). Where the two-core run spent its time,
+summed over each bench's runs from each run deck's writing to its log's last line:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| cal | 23 | 15.1 |
-| gain | 23 | 13.3 |
-| ratio | 63 | 11.6 |
-| read | 3 | 7.0 |
-| loop | 4 | 6.1 |
-| model | 4 | 3.8 |
-| trim | 9 | 3.2 |
-| offset | 30 | 1.8 |
-| flow | 1 | 1.6 |
-| drift, clip, noise, gaindrift, logic, array, comparator, gainleak | 19 | 2.9 |
+| gain | 23 | 23.4 |
+| cal | 23 | 19.9 |
+| ratio | 63 | 16.4 |
+| read | 3 | 11.2 |
+| loop | 4 | 10.7 |
+| rangestep | 3 | 7.1 |
+| trim | 9 | 5.8 |
+| model | 4 | 5.1 |
+| offset | 30 | 2.7 |
+| calrange | 3 | 2.1 |
+| clip, drift, flow, noise, gaindrift, logic, array, comparator, gainleak | 19 | 6.0 |
 
+The slow gates cost most of the growth since commit b7c2894 (35.3 minutes and 69.4 CPU-minutes):
+the read and gain benches wait out every range change (read from 920 to 1280 us, gain from 1262 to
+1742 us), rangestep and calrange are new, the loop bench gained the both-gates cases, and the
+planted fault drive_unlimited reruns rangestep at every corner.
 The rest went to signoff/core.toml, the project's own tests and the planted faults. The benches
 simulate the core's extraction with its fingers merged, which took one run of the cal deck at tt
 from 90 to 59 s (doc/failures/ci-cost-two-cores.md).
@@ -60,7 +67,7 @@ from 90 to 59 s (doc/failures/ci-cost-two-cores.md).
 Each figure says where it comes from:
 
 - **extracted core**: the core (opamp, trimdac and calsw) simulated from its drawn and extracted
-  layout, build/gds/core.gds, with bias, gaincal, fbarray, rangesel, lsup and lsdown on their
+  layout, build/gds/core.gds, with bias, gaincal, fbarray, rangesel, gatedrive, lsup and lsdown on their
   schematics and the logic in Icarus wherever it acts. The benches take Magic's extraction with its
   parallel fingers merged and its shorted dummies dropped (layout/merge_fingers.py, 329 MOS into
   46, every capacitor kept), which signoff matches against the schematic. signoff marks these
@@ -79,43 +86,48 @@ rest of the figures by corner.
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
 | Residual input offset 100 us after reset release | 0.6 mV max | 0.058 | 0.156 | 0.110 | extracted core, cal |
-| Residual, mismatch (20 samples) | 0.6 mV max | worst 0.313 | | | extracted core, cal |
+| Residual, mismatch (20 samples) | 0.6 mV max | worst 0.303 | | | extracted core, cal |
 | Reset release to CAL_DONE | 100 us max | 62.0 | 62.0 | 62.0 | extracted core, cal |
-| Analog supply current after calibration | 170 uA max | 128.6 | | | extracted core, cal |
-| Offset before trim, mismatch (30 samples) | mean within 12 mV, sigma 3 mV max | mean -0.23, sigma 0.62 (4 sigma + mean 2.72 mV) | | | extracted core, offset |
+| Analog supply current after calibration | 170 uA max | 130.1 | | | extracted core, cal |
+| Offset before trim, mismatch (30 samples) | mean within 12 mV, sigma 3 mV max | mean -0.27, sigma 1.01 (4 sigma + mean 4.31 mV) | | | extracted core, offset |
 | Trim reach on the weaker side | 12 mV min | 15.9 | 18.3 | 14.1 | extracted core, trim |
-| Ratio of 1 MOhm to 10 kOhm through the closed loop, mismatch (30 samples) | 0.6 % max | mean - 3 sigma -0.30 %, mean + 3 sigma 0.29 % | | | extracted core, ratio |
+| Ratio of 1 MOhm to 10 kOhm through the closed loop, mismatch (30 samples) | 0.6 % max | mean - 3 sigma -0.39 %, mean + 3 sigma 0.44 % | | | extracted core, ratio |
 | The same ratio at every corner without mismatch (own row) | 0.6 % max | 0.005 | 0.003 | 0.012 | extracted core, ratio |
 | Read error at 1 uA on 1 MOhm | 0.5 % max | 0.009 | 0.015 | 0.012 | extracted core, read |
 | Read error at 100 uA on 10 kOhm | 0.5 % max | 0.015 | 0.018 | 0.002 | extracted core, read |
 | Worst read error, 0.1 to 100 uA, all ranges | 1 % max | 0.061 | 0.115 | 0.162 | extracted core, read |
 | Closed-loop phase margin, worst of 8 ranges at zero and full scale | 50 deg min | 72.4 | 77.4 | 58.7 | extracted core, loop |
-| Model against transistors at 0.1 uA on 1 MOhm | 0.2 pp max | 0.0002 | 0.0003 | 0.0009 | model, model |
+| Model against transistors at 0.1 uA on 1 MOhm | 0.2 pp max | 0.0002 | 0.0003 | 0.0010 | model, model |
 | Predicted yield for 1 % from 0.1 to 100 uA at 3.0 V (stretch) | 99 % min | 100 (lower bound 99.85) | | | model, model |
 | Input noise on 1 MOhm, 0.1 Hz to 1 kHz, from .noise (stretch) | 10 pA max | 8.7 | 6.7 | 12.4 (missed) | extracted core, noise |
 | Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.032 to 0.038 | 0.037 to 0.041 | 0.021 to 0.035 | extracted core, gain |
-| The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.75 (400 kOhm); 0.40 to 0.75 over the ranges | | | extracted core, gain |
+| The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.72 (100 kOhm); 0.33 to 0.72 over the ranges | | | extracted core, gain |
 | Leakage of the off gain source into IIN (own row) | 1 pA max | | | 0.007 | extracted core, gainleak |
 | Gain correction from 27 C read at -20 and 85 C (own rows) | 5 to 15 % | +11.3, -12.6 | | | extracted core, gaindrift |
 | VREF - VOUT at the end of calibration with GAIN_CAL held high since power-up (own row) | 100 mV max | -0.06 | -0.16 | 0.11 | extracted core, cal |
 | Predicted yield against the absolute nominal after gain calibration (stretch, own row) | 99 % min | 100 (lower bound 99.85) | | | model, model |
-| Model's offset sigma from the kit against the offset row (own goal) | 0.7 to 1.3 | 0.713 / 0.624 = 1.14 | | | model and extracted core |
-| Model's ratio sigma from the kit against the ratio run, 60 samples (own goal) | 0.7 to 1.3 | 0.1345 / 0.1172 = 1.15 | | | model and extracted core |
+| Model's offset sigma from the kit against the offset row (own goal) | 0.7 to 1.3 | 0.713 / 1.009 = 0.71 | | | model and extracted core |
+| Model's ratio sigma from the kit against the ratio run, 60 samples (own goal) | 0.7 to 1.3 | 0.1345 / 0.1311 = 1.03 | | | model and extracted core |
 | Clip current and over-range recovery on 10 kOhm (own rows) | 100 uA min, 10 us max | 166 uA, 2.7 us | 109 uA, 5.5 us | 277 uA, 2.3 us | extracted core, clip |
 | Offset left by a 3 mV correction after -20 to 85 C (own row) | 0.15 mV max | 0.010 | 0.081 | 0.087 | extracted core, drift |
 | Trim reach with 10 % kept for DAC mismatch; at 3.0 V, -20 and 85 C (own rows) | 13.2 mV min | 15.9 | 18.3 | 14.1; 13.57 at 3.0 V, -20 C | extracted core, trim |
-| Residual held with margin, corners and 20-sample mismatch (own rows) | 0.35 mV max | 0.058; worst sample 0.313 | 0.156 | 0.110 | extracted core, cal |
+| Residual held with margin, corners and 20-sample mismatch (own rows) | 0.35 mV max | 0.058; worst sample 0.303 | 0.156 | 0.110 | extracted core, cal |
 | Phase margin at ff, 3.0 V, -20 C, bcs (own row, review V1) | 50 deg min | | | 69.8 | extracted core, loop |
 | Wrong decisions of the calibration comparator, OUT 2 mV above and below VREF (own row) | 0 | 0 | 0 | 0 | schematic, comparator |
-| Logic bench failures, unknowns after reset | 0 | 0, 0 | | | RTL, logic |
-| Logic flow: router violations, setup and hold slack (slow, fast Liberty, 5 % derate, worst of the flow's own, min, nominal and max RC extraction), KLayout DRC and LVS errors | 0, 0 ns min, 0, 0 | 0; 2998.6 / 0.340 ns; 2999.3 / 0.114 ns; 0; 0 | | | flow, flow |
+| Logic bench failures, unknowns after reset, and clocks with a third range closed on RANGE bits written up to 2 us apart (own row) | 0 | 0, 0, 0 | | | RTL, logic |
+| Logic flow: router violations, setup and hold slack (slow, fast Liberty, 5 % derate, worst of the flow's own, min, nominal and max RC extraction), KLayout DRC and LVS errors | 0, 0 ns min, 0, 0 | 0; 2998.5 / 0.296 ns; 2999.3 / 0.096 ns; 0; 0 | | | flow, flow |
+| Worst IIN excursion over six range changes at a steady current (own row) | 50 mV max | 12.0 | 14.6 | 9.7 | extracted core, rangestep |
+| Worst time from the pins' change to VREF - VOUT within 0.1 % (own row) | 150 us max | 80.8 | 92.4 | 79.5 | extracted core, rangestep |
+| Calibration on 10 kOhm with 20 uA switched on at CAL_DONE: residual before it, CAL_DONE, IIN excursion after it (own rows) | 0.6 mV, 100 us, 50 mV max | 0.058, 62.0, 14.8 | 0.157, 62.0, 18.3 | 0.110, 62.0, 12.0 | extracted core, calrange |
+| Phase margin with the 50 kOhm gate on and the 10 kOhm gate at one and two times its resistor, zero and 20 uA (printed, not held) | | 41.5 | 52.1 | 30.4; 37.7 at 3.0 V, -20 C | extracted core, loop |
 
 The model takes every mismatch sigma from the kit's parameters (sg13g2_moshv_mismatch.lib and
-rhigh's smm_rsh) and the drawn areas, with gm/I from an operating point at the corner. Its offset
-sigma of 0.71 mV is 14 % above the 0.62 mV that the offset row measures, and its ratio sigma of
-0.135 % is 15 % above the 0.117 % that the ratio run measures over 60 samples, both within the 30 %
-of the goals. The ratio's own sigma row takes 60 samples because the sigma of 30 scatters by 13 %,
-and it read 0.099 % (a goal of 1.36) on the first 30 of this draw
+rhigh's smm_rsh) and the drawn areas, with gm/I from an operating point at the corner. Its ratio
+sigma of 0.135 % is 3 % above the 0.131 % that the ratio run measures over 60 samples. Its offset
+sigma of 0.71 mV is 29 % below the 1.01 mV of this run's 30 offset samples, at the edge of the
+goal's 30 %. The gate drives added devices to the netlist, which redraws every mismatch sample, and
+this draw of 30 lies high: 60 samples on each of seeds 2, 3 and 4 give 0.84, 0.72 and 0.71 mV (the
+table below). A 30-sample sigma scatters by 13 %, as the ratio's did before its row took 60 samples
 (doc/failures/ratio-sigma-goal-samples.md).
 
 The drawn core (layout/core.py, doc/core_layout.png) is 240.1 x 428.7 um, 1.03e5 um^2, drawn from
@@ -129,42 +141,47 @@ sees it: the follower switch driven in the compare clocks by the logic bench's s
 1 MOhm resistor of nine units by the ratio at every corner (ratio_corners) and by the model's unit
 spread on the array bench, the inverted comparator sense in the logic by the logic bench, the
 comparator's input gates exchanged in lsdown by the comparator bench (two wrong decisions at every
-corner), and in+ and in- exchanged at the drawn pair by LVS.
+corner), in+ and in- exchanged at the drawn pair by LVS, the force-gate drives' current limit
+bypassed by rangestep's excursion row (range_kick), and the two-sample RANGE filter removed by the
+logic bench's count of third ranges (logic_skew).
 
 Every mismatch row also gave a value in every sample on three sample seeds besides the project's
-(`signoff sim ... --seed N`, N = 2, 3 and 4), with the benches of commit b7c2894. The project's own
-draw is the CI run above. Each cell is the row's worst figure over the samples.
+(`signoff sim signoff/tia.toml BENCH --corner tt --samples N --seed S`, S = 2, 3 and 4, on commit
+f367973; N = 20 for cal and gain, 60 for offset and ratio, so those two rows took 60 samples
+there). The project's own draw is the CI run above. Each cell is the row's worst figure over the
+samples.
 
-| Seed | Residual, 20 samples (mV) | CAL_DONE (us) | Offset mean / sigma, 30 samples (mV) | Ratio, worst of mean +- 3 sigma, 30 samples / sigma, 60 samples (%) | Gain after calibration, worst range, worst of mean +- 3 sigma (%) | Drawn core offset mean / sigma (mV) |
-|---|---|---|---|---|---|---|
-| project's | 0.313 | 62.0 | -0.23 / 0.62 | 0.30 / 0.117 | 0.75 (400k) | -0.27 / 0.68 |
-| 2 | 0.306 | 62.0 | -0.42 / 0.88 | 0.42 / 0.122 | 0.68 (600k) | -0.33 / 0.64 |
-| 3 | 0.324 | 62.0 | -0.45 / 0.79 | 0.47 / 0.136 | 0.88 (400k, mean - 3 sigma) | -0.47 / 0.65 |
-| 4 | 0.354 | 62.0 | -0.40 / 0.71 | 0.45 / 0.131 | 0.62 (50k) | -0.54 / 0.74 |
+| Seed | Residual, 20 samples (mV) | CAL_DONE (us) | Offset mean / sigma (mV) | Ratio, worst of mean +- 3 sigma / sigma (%) | Gain after calibration, worst range, worst of mean +- 3 sigma (%) |
+|---|---|---|---|---|---|
+| project's | 0.303 | 62.0 | -0.27 / 1.01 (30 samples) | 0.44 (30) / 0.131 (60) | 0.72 (100k) |
+| 2 | 0.288 | 62.0 | -0.39 / 0.84 (60) | 0.37 / 0.118 (60) | 0.76 (400k, mean - 3 sigma) |
+| 3 | 0.294 | 62.0 | -0.43 / 0.72 (60) | 0.50 / 0.150 (60) | 0.81 (800k, mean - 3 sigma) |
+| 4 | 0.296 | 62.0 | -0.42 / 0.71 (60) | 0.38 / 0.117 (60) | 0.83 (400k) |
 
-On seed 4 the residual's own margin row (0.35 mV) is missed, while the specification's 0.6 mV holds.
-On the merged extraction the worst residual runs about 0.06 mV higher than on Magic's unmerged
-netlist (0.246 mV on seed 4), though the DAC's mid-code error and the offset spread agree; the
-cause is not found yet, and the item stands in signoff/pending
-(doc/failures/merged-core-residual-spread.md). The gain bench also gave a value in all 20 samples
-of seed 1 (worst 0.61 %, 400 kOhm). The drawn core's offset bench gave a value in all 30 samples on
-each of the seeds 2 to 30 (mean -0.78 to -0.28 mV, sigma 0.47 to 0.89 mV), as it did on Magic's
-netlist (doc/failures/mismatch-string-operating-point.md).
+The residual's own margin row (0.35 mV) is met on every seed now. On commit b7c2894 it was missed on
+seed 4 at 0.354 mV, and the merged extraction ran about 0.06 mV above Magic's unmerged netlist
+there; the new devices redraw those samples, so that spread is still not explained and the item
+stays in signoff/pending (doc/failures/merged-core-residual-spread.md). The drawn core is unchanged
+since the runs of its offset bench on seeds 2 to 30 (mean -0.78 to -0.28 mV, sigma 0.47 to 0.89 mV).
 
 `make crossings` ran cal, read, loop, trim, gain and gainleak once at five crossings of the corners
-on commit 6951e11 with uncommitted changes (doc/crossings.md, extracted core):
-every row held, the weakest being a phase margin of 58.3 degrees (ff, 3.0 V, 85 C) and a trim
-reach of 13.57 mV (ff, 3.0 V, -20 C).
+on commit f367973 (doc/crossings.md, extracted core). Every row that gave values held, the weakest
+being a phase margin of 58.3 degrees (ff, 3.0 V, 85 C) and a trim reach of 13.57 mV (ff, 3.0 V,
+-20 C). The gain bench found no operating point at ff, 3.0 V, -20 C, as it did on commit b49029d
+before this change, so the gain rows are unmeasured there; the item is on signoff/pending. The same
+run on commit d3cc9a0 stalled cal and read in the supply ramp at ss, 3.0 V, -20 C with bcs, which
+the 1 pF on gaincal's mirror nodes mended (doc/failures/gaincal-powerup-node.md).
 
-The ranges' kicks on a range change, the clip current, the gain calibration's procedure and its
-temperature coefficient, the largest sensor capacitance (150 pF at fast) and the calibration's load
-on VREF are in the datasheet. The host should let about 40 us pass after a range change before it
-reads, and recalibrate the gain whenever the die has moved by 2 K.
+A range change takes 100 us from the host's write to a reading within 0.1 %, and the host writes
+the three range bits within 2 us of each other. The datasheet gives the sequence, the excursion by
+corner, the clip current, the gain calibration's procedure and its temperature coefficient, the
+largest sensor capacitance (150 pF at fast) and the calibration's load on VREF. The host should
+recalibrate the gain whenever the die has moved by 2 K.
 
 Open items, every one printed by CI, are in signoff/pending: the noise stretch row at fast, after
-three recorded attempts, the residual's margin row on seed 4 of the merged extraction, and the
-parts of the plan not built yet (range changes without a kick, the drawn feedback array with its
-locked row, the other blocks drawn and the macro assembled).
+three recorded attempts, the residual's margin row whose earlier miss is not explained, the gain
+bench's operating point at one crossing, and the parts of the plan not built yet (the drawn
+feedback array with its locked row, the other blocks drawn and the macro assembled).
 
 ## Commands
 
@@ -193,9 +210,9 @@ the rule script (installed by .ci/run); the layout script runs in $PYTHON_EXE, w
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One hand-written SPICE subcircuit a block: bias, gaincal (IBIAS input mirror and the 1 uA gain source), opamp, trimdac, calsw, core, fbarray, rangesel, lsup, lsdown, and the analog top tia |
-| rtl/ | tia_ctrl.sv (reset, range and GAIN_CAL synchronisers, one-hot decode, SAR calibration) and its cosimulation wrapper |
-| benches/ | Plain ngspice decks: cal, read, offset, trim, ratio, noise, drift, gain, gainleak, gaindrift, clip, comparator (lsdown alone), with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py) and core_offset for the drawn core |
+| circuits/ | One hand-written SPICE subcircuit a block: bias, gaincal (IBIAS input mirror and the 1 uA gain source), opamp, trimdac, calsw, core, fbarray, rangesel, gatedrive (the slew-limited force-gate drives), lsup, lsdown, and the analog top tia |
+| rtl/ | tia_ctrl.sv (reset, range and GAIN_CAL synchronisers, the two-sample RANGE filter and ramped range changes, SAR calibration) and its cosimulation wrapper |
+| benches/ | Plain ngspice decks: cal, calrange (calibration on 10 kOhm with a current at CAL_DONE), read, rangestep (range changes at a steady current), offset, trim, ratio, noise, drift, gain, gainleak, gaindrift, clip, comparator (lsdown alone), with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py) and core_offset for the drawn core |
 | layout/ | core.py, which draws the core from the kit's PCells; merge_fingers.py, which merges the parallel fingers of its extraction; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the picture |
 | model/ | The numerical model, its sign-off command bench (run_model.py, which with the argument array is also the short array bench of the unit spread) and its tests |
 | scripts/, flow/ | The logic bench, the crossings run (crossings.py), the pictures and datasheet figures (plots.py, characterise.py), and the stock-flow script with its configuration, extraction, DRC and LVS |

@@ -18,7 +18,8 @@ transimpedance of every range to within 1 %.
                      +---------------------------- R_k || C_k ---------------------+
                                                                                    |
                                                  VOUT (2 pF) o----[sense k]--------+
- tia_ctrl: reset and SAR calibration, RANGE decode, GAIN_CAL, CAL_DONE
+ tia_ctrl: reset and SAR calibration, RANGE filter and ramped range changes, GAIN_CAL, CAL_DONE
+ gatedrive: every force gate ramped at about 0.1 V/us
 ```
 
 ## Pins
@@ -34,9 +35,9 @@ transimpedance of every range to within 1 %.
 | VOUT | output | analog | VREF - I x R of the selected range, for an ADC input of 2 pF |
 | CLK | input | VDDD | 250 kHz |
 | RST_N | input | VDDD | low holds reset; the offset calibration starts at its release |
-| RANGE[2:0] | input | VDDD | feedback resistor code, asynchronous to CLK |
+| RANGE[2:0] | input | VDDD | feedback resistor code, asynchronous to CLK; the three bits written within 2 us of each other |
 | GAIN_CAL | input | VDDD | a rise after CAL_DONE adds a 1 uA copy of IBIAS/5 into IIN until it falls |
-| CAL_DONE | output | VDDD | high once the offset trim is set and the loop is closed |
+| CAL_DONE | output | VDDD | high once the offset trim is set and the loop is closed on the selected range |
 
 | RANGE | Feedback | Full scale (1 V below VREF) | Band we read on it | Units |
 |---|---|---|---|---|
@@ -57,27 +58,44 @@ each other to within the mismatch figures of the electrical table.
 
 ### Power-up and offset calibration
 
-The host holds RST_N low while the supplies come up and releases it with the sensor current held
-at zero. During reset and calibration the sensor node IIN is parked on VREF and isolated from the
-op-amp, the feedback gates are open and the op-amp serves as its own comparator. The logic then
-searches the 6-bit trim code by successive approximation, two clocks a bit, and closes the loop on
-the range that RANGE selects. CAL_DONE rises 62.0 us after the release at every corner (at
-250 kHz), and the residual offset has settled to well within 0.6 mV by 100 us after the
-release. A new reset repeats the whole sequence, so the host must again hold the sensor at zero
-until CAL_DONE.
+The host holds RST_N low while the supplies come up, sets RANGE, and releases RST_N with the sensor
+current held at zero. During reset and calibration the sensor node IIN is parked on VREF and isolated
+from the op-amp, the feedback gates are open and the op-amp serves as its own comparator. The logic
+then searches the 6-bit trim code by successive approximation, two clocks a bit. In the last
+follower clock the force and sense gates of the range that RANGE selects close while IIN is still
+parked (the gate drives are fast while it is), and the next clock swaps the park switch for the
+isolation switch. CAL_DONE rises 62.0 us after the release at every corner (at 250 kHz) and means
+that the trim is set and the loop is closed on the selected range, so the host's first current
+meets no range change. With RANGE at 000 and 20 uA switched on as CAL_DONE rises, IIN moves by at
+most 18.3 mV. The residual offset has settled to well within 0.6 mV by 100 us after the release. A
+RANGE code written during calibration is taken up after CAL_DONE as an ordinary range change. A
+new reset repeats the whole sequence, so the host must again hold the sensor at zero until
+CAL_DONE.
 
-During calibration the macro draws about 136 uA (against 128.6 uA once CAL_DONE is high, both with the 5 uA of IBIAS) from VDDA, and the switches around the op-amp
-inputs move about 1.3 pC in each direction, 0.26 pC net at most, with peaks of 30 to 51 uA through the VREF pin, so the VREF source must hold its voltage against
+During calibration the macro draws about 137 uA (against 130.1 uA once CAL_DONE is high, both with the 5 uA of IBIAS) from VDDA, and the switches around the op-amp
+inputs move about 1.3 pC in each direction, 0.18 pC net at most, with peaks of 31 to 50 uA through the VREF pin, so the VREF source must hold its voltage against
 that charge (the bench drives VREF from VDDA/2 through 1 kOhm).
 
 ### Reading
 
 After CAL_DONE the host reads VOUT against VREF: VREF - VOUT = I x R of the selected range, 1 V at
-full scale. RANGE is synchronised with two flops and decoded one-hot. The new force and sense gates
-close one clock before the old ones open, so the loop is never open, but the new range's feedback
-capacitor meets the step of OUT between the two ranges and kicks the sensor node. The host should
-step one range at a time at the band edges of the table above and let about 40 us pass before it
-reads. The largest kicks in the read bench are listed in the electrical table.
+full scale. The host should step one range at a time at the band edges of the table above.
+
+A range change takes 100 us from the host's write to a reading within 0.1 %. The logic samples
+RANGE through a two-flop synchroniser and takes a new code only when two successive samples agree,
+so the host must write the three range bits within 2 us (half a clock period) of each other. With
+the bits that close together no range other than the old and the new one ever closes. Three clocks
+after the first sample of the new code the new force gate starts to ramp on. Nine clocks later
+(36 us, when that gate is fully on even at 3.6 V) the sense gate moves to the new range and the old
+force gate ramps off, and after eight more clocks a further code can be taken. A code written
+during a change waits for it to end.
+
+Every force gate is driven by a current-starved stage at about 0.1 V/us on both edges (0.09 to
+0.13 V/us and 24 to 29 us for a full swing in a scratch run of the drive bank at the corners), so OUT follows the gate and the sensor node moves by at most 14.6 mV (table),
+where the first macro's fast gates kicked it by up to 391 mV. VREF - VOUT is within 0.1 % of its
+final value at most 92 us after the pins change (1 MOhm to 800 kOhm at slow, where 800 kOhm
+settles slowest). The old gate ramps off last, and while OUT sits low at full scale it stays on
+until near the end of its ramp, so the host should wait the whole 100 us before it reads.
 
 ### Over-range
 
@@ -116,47 +134,52 @@ to the copy adds about 0.11 % (the model's kit equations) to 0.13 % (a 40-draw b
 
 ## Electrical characteristics
 
-Figures come from the CI run of commit b7c2894 (`taskset -c 0,1 bash .ci/run` on a clean clone),
+Figures come from the CI run of commit f367973 (`taskset -c 0,1 bash .ci/run` on a clean clone),
 with the core simulated from its extracted layout, parallel fingers merged, and the other blocks on
-their schematics (marked "extracted core"), from the model fitted to that run ("model"), or from `make characterise` on commit 6951e11
-("characterise", doc/characterisation.md, same blocks). Corners: tt (3.3 V, 27 C), slow (ss,
+their schematics (marked "extracted core"), from the model fitted to that run ("model"), or from `make characterise` on commit d3cc9a0
+("characterise", doc/characterisation.md, same blocks; f367973 adds only gaincal's two 1 pF plates). Corners: tt (3.3 V, 27 C), slow (ss,
 3.0 V, -20 C, resistors and capacitors wcs), fast (ff, 3.6 V, 85 C, bcs). Mismatch runs are at tt
 and 3.0 V with fixed seeds.
 
 | Parameter | Condition | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| Analog supply current | after calibration, zero sensor current | 128.6 uA | 128.6 uA | 128.5 uA | 170 uA at tt | extracted core, cal |
-| Analog supply current | during calibration | 135.8 uA | 135.4 uA | 136.2 uA | | characterise |
-| Reset release to CAL_DONE | | 62.0 us | 62.0 us | 62.0 us | 100 us | extracted core, cal |
+| Analog supply current | after calibration, zero sensor current | 130.1 uA | 130.2 uA | 130.0 uA | 170 uA at tt | extracted core, cal |
+| Analog supply current | during calibration | 137.3 uA | 137.0 uA | 137.7 uA | | characterise |
+| Reset release to CAL_DONE | loop closed on the selected range | 62.0 us | 62.0 us | 62.0 us | 100 us | extracted core, cal |
+| IIN excursion after CAL_DONE | 10 kOhm, 20 uA switched on as CAL_DONE rises | 14.8 mV | 18.3 mV | 12.0 mV | 50 mV (own) | extracted core, calrange |
 | Residual input offset | 100 us after reset release | 0.058 mV | 0.156 mV | 0.110 mV | 0.6 mV | extracted core, cal |
-| Residual input offset, mismatch | worst of 20 samples | 0.313 mV | | | 0.6 mV | extracted core, cal |
-| Offset before trim, mismatch | 30 samples | mean -0.23 mV, sigma 0.62 mV (mean + 4 sigma 2.72 mV) | | | 4 sigma + mean within 12 mV | extracted core, offset |
+| Residual input offset, mismatch | worst of 20 samples | 0.303 mV | | | 0.6 mV | extracted core, cal |
+| Offset before trim, mismatch | 30 samples | mean -0.27 mV, sigma 1.01 mV (mean + 4 sigma 4.31 mV) | | | 4 sigma + mean within 12 mV | extracted core, offset |
 | Trim reach | weaker side of zero | 15.9 mV | 18.3 mV | 14.1 mV | 12 mV | extracted core, trim |
 | Offset left after -20 to 85 C | 3 mV correction | 0.010 mV | 0.081 mV | 0.087 mV | 0.15 mV (own) | extracted core, drift |
 | Read error at 1 uA on 1 MOhm | against the corner's resistor | 0.009 % | 0.015 % | 0.012 % | 0.5 % | extracted core, read |
 | Read error at 100 uA on 10 kOhm | against the corner's resistor | 0.015 % | 0.018 % | 0.002 % | 0.5 % | extracted core, read |
 | Worst read error | 0.1 to 100 uA, all ranges | 0.061 % | 0.115 % | 0.162 % | 1 % | extracted core, read |
-| Ratio of 1 MOhm to 10 kOhm, mismatch | 30 samples | mean - 3 sigma -0.30 %, mean + 3 sigma +0.29 % | | | 0.6 % | extracted core, ratio |
-| Range-change kick on IIN | largest step of the host sequence (50 kOhm to 10 kOhm at 20 uA) | 274 mV | 392 mV | 170 mV | | extracted core, read |
+| Ratio of 1 MOhm to 10 kOhm, mismatch | 30 samples | mean - 3 sigma -0.39 %, mean + 3 sigma +0.44 % | | | 0.6 % | extracted core, ratio |
+| Range-change excursion of IIN | worst of six changes at a steady current | 12.0 mV | 14.6 mV | 9.7 mV | 50 mV (own) | extracted core, rangestep |
+| Range-change settling | pins' change to VREF - VOUT within 0.1 %, worst of six | 80.8 us | 92.4 us | 79.5 us | 150 us (own) | extracted core, rangestep |
+| Range change time | host's write to a reading, RANGE bits within 2 us of each other | 100 us | 100 us | 100 us | | from the settling above |
 | Off-gate leakage into the resistor ends | OUT 1.4 V below VREF | 0.09 pA | 0.04 pA | 0.44 pA | | extracted core, read |
 | Phase margin, worst range | 100 pF at IIN, zero and full scale | 72.4 deg | 77.4 deg | 58.7 deg | 50 deg | extracted core, loop |
+| Phase margin during a change | 50 kOhm gate on, 10 kOhm gate at 1 and 2 times its resistor, 0 and 20 uA | 41.5 deg | 52.1 deg | 30.4 deg | for about 1 us, not held | extracted core, loop |
 | Largest sensor capacitance | every range keeps 50 deg | 300 pF | 300 pF | 150 pF | | characterise |
 | Clip current on 10 kOhm | reading leaves 1 % | 166 uA | 109 uA | 277 uA | 100 uA (own) | extracted core, clip |
 | Over-range recovery on 10 kOhm | 150 to 50 uA, back within 0.5 % | 2.7 us | 5.5 us | 2.3 us | 10 us (own) | extracted core, clip |
 | Input noise on 1 MOhm | 0.1 Hz to 1 kHz, from .noise | 8.7 pA | 6.7 pA | 12.4 pA (missed) | 10 pA (stretch) | extracted core, noise |
 | Gain error after one-point calibration | full scale, every range | 0.032 to 0.038 % | 0.037 to 0.041 % | 0.021 to 0.035 % | 1 % (own) | extracted core, gain |
-| Gain error after calibration, mismatch | 20 samples, worst range (400 kOhm), mean + 3 sigma | 0.75 % | | | 1 % (own) | extracted core, gain |
+| Gain error after calibration, mismatch | 20 samples, worst range (100 kOhm), mean + 3 sigma | 0.72 % | | | 1 % (own) | extracted core, gain |
 | Gain correction taken at 27 C | read at -20 C, 85 C | +11.3 %, -12.6 % | | | | extracted core, gaindrift |
 | Gain source leakage into IIN | off, IIN within 0.6 mV of VREF | | | 0.007 pA | 1 pA (own) | extracted core, gainleak |
 | Gain source settling | GAIN_CAL pin to 0.1 % on 1 MOhm | 35 us | | | | characterise |
-| Charge through VREF during calibration | either way, net | 1.27 pC, 0.13 pC | 1.24 pC, 0.26 pC | 1.33 pC, 0.007 pC | | characterise |
-| Model against transistors | read error at 0.1 uA on 1 MOhm | 0.0002 pp | 0.0003 pp | 0.0009 pp | 0.2 pp | model |
+| Charge through VREF during calibration | either way, net | 1.28 pC, 0.11 pC | 1.20 pC, 0.18 pC | 1.34 pC, 0.002 pC | | characterise |
+| Model against transistors | read error at 0.1 uA on 1 MOhm | 0.0002 pp | 0.0003 pp | 0.0010 pp | 0.2 pp | model |
 | Predicted yield, 1 % from 0.1 to 100 uA | against the corner's resistors, and against the absolute nominal after gain calibration | 100 %, 100 % (lower bound 99.85 %, 2000 parts) | | | 99 % (stretch) | model, at 3.0 V |
 
 The model draws its mismatch from the kit's parameters and the drawn areas. It predicts an offset
-sigma of 0.71 mV and a ratio sigma of 0.135 %, 1.14 and 1.15 times what the offset and ratio
+sigma of 0.71 mV and a ratio sigma of 0.135 %, 0.71 and 1.03 times what the offset and ratio
 mismatch runs measure in the same CI run, the ratio over 60 samples (goals of our own hold both
-within 30 %). It puts 99 % of
+within 30 %). The offset run's 30 samples lie high in this draw: 60 samples on each of three other
+seeds give 0.71 to 0.84 mV. It puts 99 % of
 parts within 0.63 % worst read error after gain calibration at tt.
 
 
@@ -193,6 +216,7 @@ spread over their array. It is DRC clean and matches its schematic in LVS, and e
 "extracted core" simulates its extracted netlist. The other blocks are not drawn yet. By their
 device areas the feedback array takes about 75,000 um2 of MIM, with the 58 rhigh units and the
 force and sense gates beneath it, the IBIAS input mirror and gain source about 10,000 um2, and the
-shifters, bias and comparator a few thousand; the logic's stock-flow layout is 3,765 um2. The
+shifters, gate drives, bias and comparator a few thousand; the logic's stock-flow layout is 5,195 um2 of cells
+(the flow bench of the CI run above). The
 macro should come in near 0.2 mm2. The offset of the drawn core alone, in 30 mismatch samples at
 3.0 V on its extraction, is in the core's own sign-off (signoff/core.toml).

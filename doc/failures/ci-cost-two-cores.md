@@ -80,3 +80,15 @@ The run of commit d8ca194 pinned to two cores took 37.8 minutes and 73.6 CPU-min
 runs stalled there and ended early. The run of commit b7c2894, with every run to the end and 30 more
 ratio samples (doc/failures/ratio-sigma-goal-samples.md), took 35.3 minutes and 69.4
 CPU-minutes pinned to two cores and 11.3 minutes on 8 cores, so ci-cost left the pending list.
+
+## Range changes with slow gates
+
+The slow force-gate ramps made every range change last about 100 us, so the read and gain benches
+wait longer (read 920 to 1280 us, gain 1262 to 1742 us), and rangestep, calrange and the loop
+bench's both-gates cases are new, with a planted fault that reruns rangestep at every corner. The
+CI run of commit f367973 pinned to two cores took 70.3 minutes and 131.6 CPU-minutes, against
+35.3 and 69.4 for commit b7c2894, with mismatch runs of other seeds on the machine's other six
+cores meanwhile. It stays within 80 minutes and 150 CPU-minutes, with 10 minutes of wall time to
+spare; the next block that lengthens a transient has to win time back first.
+The same commit on all 8 cores took 25.2 minutes and 132.4 CPU-minutes, under the 30 minutes, with
+the same figures. The faults' three rangestep runs, the longest of the run, now set its tail.

@@ -21,8 +21,9 @@ two-pole estimate treated the gate as a resistor.
 
 Nothing in the circuit. The state lasts about a microsecond of a 30 us ramp, and the rangestep
 bench shows its effect in the time domain: at every corner the worst IIN excursion over six
-changes, the 50 kOhm to 10 kOhm change at 20 uA among them, stays at 8 to 15 mV, with no ringing
-in the settling to 0.1 %. The margins are printed (pm_both_deg) and not held, as the plan intends.
+changes, the 50 kOhm to 10 kOhm change at 20 uA among them, stays at 9.7 to 14.6 mV (CI run of
+commit f367973), and every change
+settles to 0.1 % within 93 us. The margins are printed (pm_both_deg) and not held, as the plan intends.
 The bench holds the gate's DC level through a 1 MH inductor so that the gate hangs on its own
 capacitances at the loop's frequencies, as it does behind the 30 nA drive. Raising the margin
 would mean slowing the loop for every range or ramping the incoming gate faster through its

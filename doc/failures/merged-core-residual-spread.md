@@ -28,3 +28,11 @@ last one rerun here with the cal bench as it now stands).
 We have not found why the merged netlist's worst residual runs about 0.06 mV higher on four seeds
 while its DAC and its offset spread agree with Magic's. The row stays as it is, and the miss on seed
 4 stands in signoff/pending (residual-seeds) until the cause is found.
+
+## Later
+
+The slew-limited gate drives added devices ahead of lsdown in the netlist, which redraws its
+mismatch, and calibration now closes the force gate one clock earlier. On that design
+(`signoff sim signoff/tia.toml cal --corner tt --samples 20 --seed N` on commit f367973) the worst
+residual was 0.288, 0.294 and 0.296 mV on seeds 2, 3 and 4, all within the 0.35 mV margin row.
+That is a new draw, not a cause found, so the item stays open.
