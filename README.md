@@ -39,7 +39,9 @@ clean clone of commit f367973 with an empty HOME, which ran `signoff run signoff
 131.6 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a budget of 80
 minutes and 150 CPU-minutes; mismatch runs of other seeds shared the machine's other six cores
 meanwhile. The same commit on all 8 cores took 25.2 minutes (132.4 CPU-minutes), against the
-budget of 30, with the same figures (values.csv compared). Where the two-core run spent its time,
+budget of 30, with the same figures (values.csv compared). Commit e3ec66c, which changes only documents and the
+text of signoff/pending, ran on all 8 cores in 25.4 minutes (134.9 CPU-minutes) to SIGNOFF PASS with
+the same figures; the two-core run was not repeated on it. Where the two-core run spent its time,
 summed over each bench's runs from each run deck's writing to its log's last line:
 
 | Bench | Runs | Minutes |
