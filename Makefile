@@ -10,6 +10,7 @@ BENCH ?= cal
 RTL := rtl/tia_ctrl_cosim.sv rtl/tia_ctrl.sv
 VVP := build/rtl/tia_ctrl.vvp
 GDS := build/gds/core.gds
+ARRAY_GDS := build/gds/fbarray.gds
 EXTRACTED := build/extracted/core_merged.spice
 
 .PHONY: all rtl layout extract plots characterise typical sim crossings test signoff clean
@@ -22,19 +23,24 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# The drawn core, from the kit's PCells
+# The drawn core and feedback array, from the kit's PCells
 layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON_EXE) layout/core.py $(GDS)
+	$(PYTHON_EXE) layout/fbarray.py $(ARRAY_GDS)
 
-# Magic's extraction of the core, with its parallel fingers merged for the benches
+# Magic's extractions for the benches: the core's with its parallel fingers merged, the array's with
+# its strips' bodies folded onto their ends
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml core -D merged= --to build/magic
 	python3 layout/merge_fingers.py build/magic/core.spice $(EXTRACTED)
+	$(SIGNOFF) extract signoff/feedback.toml fbarray --to build/magic
+	python3 layout/fold_bodies.py build/magic/fbarray.spice build/extracted/fbarray_folded.spice
 
 # Committed pictures, each named with its generator in doc/plots.md, from benches run in build/plots
 plots: $(VVP) extract
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(ARRAY_GDS) doc/fbarray_layout.png
 	python3 scripts/plots.py -j $(JOBS)
 
 # Datasheet figures that no row holds, into doc/characterisation.md, from benches run in build/characterise

@@ -7,8 +7,7 @@
 * Inner nodes of every string on VREF too, as no resistor carries current at zero. A string whose
 * far end sits on an open gate hangs from IIN alone, and from nothing Newton can carry its inner
 * nodes far past the rails, where the rhigh model leaves the matrix singular on some mismatch draws.
-* The last inner node of the 1 MOhm string (r7_9) is left out, since the planted fault nine_units
-* removes it and ngspice stops on a node set on a missing node; its neighbours hold it.
+* The drawn array labels these nodes with the schematic's names, so they keep them in its extraction.
 .nodeset v(xtia.xfb.r1_1)={vdd/2} v(xtia.xfb.r1_2)={vdd/2} v(xtia.xfb.r1_3)={vdd/2} v(xtia.xfb.r1_4)={vdd/2}
 + v(xtia.xfb.r2_a)={vdd/2} v(xtia.xfb.r2_b)={vdd/2} v(xtia.xfb.r3_a1)={vdd/2} v(xtia.xfb.r3_a2)={vdd/2}
 + v(xtia.xfb.r3_a3)={vdd/2} v(xtia.xfb.r3_b1)={vdd/2} v(xtia.xfb.r3_b2)={vdd/2} v(xtia.xfb.r3_b3)={vdd/2}
@@ -18,6 +17,7 @@
 + v(xtia.xfb.r6_4)={vdd/2} v(xtia.xfb.r6_5)={vdd/2} v(xtia.xfb.r6_6)={vdd/2} v(xtia.xfb.r6_7)={vdd/2}
 + v(xtia.xfb.r7_1)={vdd/2} v(xtia.xfb.r7_2)={vdd/2} v(xtia.xfb.r7_3)={vdd/2} v(xtia.xfb.r7_4)={vdd/2}
 + v(xtia.xfb.r7_5)={vdd/2} v(xtia.xfb.r7_6)={vdd/2} v(xtia.xfb.r7_7)={vdd/2} v(xtia.xfb.r7_8)={vdd/2}
++ v(xtia.xfb.r7_9)={vdd/2}
 
 * control levels, buffered and shifted
 .nodeset v(xtia.iso_l)={vddd*(iso)} v(xtia.isoh)={vdd*(iso)} v(xtia.isoh_b)={vdd*(1-iso)}

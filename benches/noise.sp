@@ -13,12 +13,16 @@ xtia vdda vddd 0 iin vref ibias vout cmp ISO PARK TIE FOL CMP_EN CAL_HALF
 + SENSE7 SENSE6 SENSE5 SENSE4 SENSE3 SENSE2 SENSE1 SENSE0 GCAL tia
 ccmp cmp 0 5f
 
+* The totals of every device (the last argument of noise) go to a file, from which noise_array.py
+* takes the share of the extracted feedback resistors.
 .control
 op
-noise v(vout) isens dec 20 0.1 1k
+noise v(vout) isens dec 20 0.1 1k 1
 setplot noise2
 let in_rms_pa = inoise_total*1e12
 let out_rms_uv = onoise_total*1e6
 print in_rms_pa out_rms_uv
+set filetype=ascii
+write noise_totals.raw
 .endc
 .end

@@ -89,20 +89,13 @@ xbs7 s7_l SENSE7 VDDD VSS sg13g2_buf_2
 xls7 VDDA VDDD VSS s7_l s7 s7_b lsup
 
 * estimated wire loads
-* The op-amp output and the sensor node run across the resistor and MIM field (about 300 um of Metal3 each).
+* The op-amp output runs across the resistor and MIM field (about 300 um of Metal3), the sensor node
+* only from the core to the array's port (about 100 um); the array's own buses are in its extraction.
 xwoutc OUTC VSS cparasitic c=40f
 xwoutl OUTL VSS cparasitic c=80f
-xwiin IIN VSS cparasitic c=100f
+xwiin IIN VSS cparasitic c=20f
 xwvout VOUT VSS cparasitic c=60f
 xwvref VREF VSS cparasitic c=60f
-xwre0 re0 VSS cparasitic c=30f
-xwre1 re1 VSS cparasitic c=30f
-xwre2 re2 VSS cparasitic c=30f
-xwre3 re3 VSS cparasitic c=30f
-xwre4 re4 VSS cparasitic c=30f
-xwre5 re5 VSS cparasitic c=30f
-xwre6 re6 VSS cparasitic c=30f
-xwre7 re7 VSS cparasitic c=30f
 xwvbp vbp VSS cparasitic c=20f
 xwvbpc vbpc VSS cparasitic c=20f
 xwvbn vbn VSS cparasitic c=40f

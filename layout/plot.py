@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core for the datasheet: plot.py build/gds/core.gds doc/core_layout.png"""
+"""Picture of a drawn block for the datasheet: plot.py build/gds/core.gds doc/core_layout.png"""
 
 import sys
 
@@ -40,5 +40,5 @@ def main(gds, png, width=900):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: plot.py CORE.gds OUT.png")
+        raise SystemExit("usage: plot.py BLOCK.gds OUT.png")
     main(sys.argv[1], sys.argv[2])

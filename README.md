@@ -190,10 +190,10 @@ feedback array with its locked row, the other blocks drawn and the macro assembl
 | Command | What it does |
 |---|---|
 | `make` | Builds the cosimulation model of the logic and runs the whole macro at the typical corner: calibration from power-up, then a read on every range. It prints the table of rows. |
-| `make test` | Runs the project's own tests (the model's, the layout rule script's and the loop margin's pytest suites, and the logic bench's self-test), then `signoff run` on every configuration in signoff/, one after the other with every core. It fails on SIGNOFF FAIL or ERROR. |
+| `make test` | Runs the project's own tests (the model's, the layout scripts' and the loop margin's pytest suites, and the logic bench's self-test), then `signoff run` on every configuration in signoff/, one after the other with every core. It fails on SIGNOFF FAIL or ERROR. |
 | `make sim BENCH=loop CORNER=fast` | One bench at one corner while designing. |
-| `make layout` | Draws the core from the kit's PCells with layout/core.py into build/gds/core.gds (run with $PYTHON_EXE, whose KLayout has the kit's PCells). |
-| `make extract` | Extracts the drawn core with `signoff extract` into build/magic/core.spice and merges its parallel fingers into build/extracted/core_merged.spice, the netlist that every bench simulates. |
+| `make layout` | Draws the core and the feedback array from the kit's PCells with layout/core.py and layout/fbarray.py into build/gds/core.gds and build/gds/fbarray.gds (run with $PYTHON_EXE, whose KLayout has the kit's PCells). |
+| `make extract` | Extracts both with `signoff extract` into build/magic/, merges the core's parallel fingers into build/extracted/core_merged.spice and folds the array's strip bodies onto their ends in build/extracted/fbarray_folded.spice, the netlists that every bench simulates. |
 | `make plots` | Runs the benches afresh and redraws every picture in doc/ (doc/plots.md names each one's generator); it needs matplotlib. |
 | `make characterise` | Runs the benches for the datasheet figures that no row holds (largest sensor capacitance, calibration's load on VREF and VDDA, the gain source's settling) and writes doc/characterisation.md. |
 | `make crossings` | Runs cal, read, loop, trim, gain and gainleak once at five crossings of the corners and writes doc/crossings.md. |
@@ -214,10 +214,10 @@ the rule script (installed by .ci/run); the layout script runs in $PYTHON_EXE, w
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block: bias, gaincal (IBIAS input mirror and the 1 uA gain source), opamp, trimdac, calsw, core, fbarray, rangesel, gatedrive (the slew-limited force-gate drives), lsup, lsdown, and the analog top tia |
 | rtl/ | tia_ctrl.sv (reset, range and GAIN_CAL synchronisers, the two-sample RANGE filter and ramped range changes, SAR calibration) and its cosimulation wrapper |
-| benches/ | Plain ngspice decks: cal, calrange (calibration on 10 kOhm with a current at CAL_DONE), read, rangestep (range changes at a steady current), offset, trim, ratio, noise, drift, gain, gainleak, gaindrift, clip, comparator (lsdown alone), with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py) and core_offset for the drawn core |
-| layout/ | core.py, which draws the core from the kit's PCells; merge_fingers.py, which merges the parallel fingers of its extraction; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the picture |
+| benches/ | Plain ngspice decks: cal, calrange (calibration on 10 kOhm with a current at CAL_DONE), read, rangestep (range changes at a steady current), offset, trim, ratio, noise (with noise_array.py, the array's share), drift, gain, gainleak, gaindrift, clip, comparator (lsdown alone), with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py), core_offset for the drawn core and array_ratio for the drawn array |
+| layout/ | core.py and fbarray.py, which draw the core and the feedback array from the kit's PCells; merge_fingers.py, which merges the parallel fingers of the core's extraction, and fold_bodies.py, which folds the array's strip bodies onto their ends; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the pictures |
 | model/ | The numerical model, its sign-off command bench (run_model.py, which with the argument array is also the short array bench of the unit spread) and its tests |
 | scripts/, flow/ | The logic bench, the crossings run (crossings.py), the pictures and datasheet figures (plots.py, characterise.py), and the stock-flow script with its configuration, extraction, DRC and LVS |
-| signoff/ | tia.toml (cells, benches, faults) and core.toml (the drawn core), the locked tia.limits.toml and core.limits.toml, and pending |
+| signoff/ | tia.toml (cells, benches, faults), core.toml (the drawn core) and feedback.toml (the drawn feedback array), the locked tia.limits.toml, core.limits.toml and feedback.limits.toml, and pending |
 | tests/ | The logic testbenches, planted faults (patches), the tests of the layout and plot scripts and test inputs |
 | doc/ | The datasheet, the review table (design_review.rst), the crossings and characterisation (crossings.md, characterisation.md, both generated), the pictures and one note for each design failure (failures/) |
