@@ -12,8 +12,8 @@ vhigh re7 0 dc {vdd/2 - 1}
 .control
 save v(iin) v(re0) v(re7) i(vlow) i(vhigh)
 op
-let r10k = (v(iin) - v(re0)) / -i(vlow)
-let r1m = (v(iin) - v(re7)) / -i(vhigh)
+let r10k = (v(iin) - v(re0)) / i(vlow)
+let r1m = (v(iin) - v(re7)) / i(vhigh)
 let error_pct = 100 * (r1m / r10k / 100 - 1)
 echo "array: 10 kOhm range $&r10k Ohm, 1 MOhm range $&r1m Ohm, IIN at $&v(iin) V"
 echo "error_pct = $&error_pct"

@@ -266,7 +266,11 @@ block with ideal drives, which are not committed.
      - The MIM plates, the strips with their link channels and the logic's 150 x 150 um flow die
        put the macro near 0.27 to 0.28 mm2, over the first budget.
      - Minor
-     - Not built yet: the MIM field is to stand over the resistor row and the budget counts the
-       logic at its flow die, in the drawn feedback array and the assembled macro (signoff/pending,
-       feedback-array and drawn-blocks).
-     - the macro's area figure (not built yet)
+     - The feedback array is drawn with its 17 MIM plates (Metal5 to TopMetal1) standing over the
+       row of 58 rhigh units and their link channels (layout/fbarray.py), 435.3 x 212.6 um, or
+       92,523 um2 against the plan's 0.09 mm2; with the core, 0.195 mm2. The budget's remaining
+       0.05 mm2 (the logic at its flow die, the switches, shifters, bias and gain source) is
+       counted when the macro is assembled, a later step on signoff/pending (drawn-blocks).
+     - the array's area figure in signoff/feedback.toml, with its DRC, LVS and locked array_ratio
+       (mean - 3 sigma -0.28 %, mean + 3 sigma 0.30 % in 30 samples at 3.0 V), in the CI run of
+       commit 2242f14; the macro's area figure (not built yet)

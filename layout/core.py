@@ -4,12 +4,8 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import Canvas  # noqa: E402
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
@@ -45,49 +41,15 @@ GATE_BAR = (-1.4, -1.1)
 LINE_GAP = 2.7  # finger top to the next line's baseline: drain bar, space, gate bar
 
 
-class Core:
+class Core(Canvas):
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("core")
-        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.cells = {}
+        super().__init__("core", LAYERS)
         self.tracks = []  # (net, y, x_min, x_max)
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def pcell(self, name, x, y, rotation=0, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise SystemExit(f"no PCell {name} {params}")
-            self.cells[key] = cell
-        cell = self.cells[key]
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-        return cell
-
-    def via(self, bottom, top, x, y, columns=1):
-        self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=1)
 
     def landing(self, x, y):
         """Metal3 and Metal4 of a stacked via, grown to their minimum area."""
         for layer in ("Metal3", "Metal4"):
             self.box(layer, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-    def ring(self, kind, x1, y1, x2, y2):
-        """Tie ring of four strips, with its own Metal1 drawn through the corners."""
-        name = "ntap1" if kind == "n" else "ptap1"
-        side = RING_WIDTH
-        for left, bottom, right, top in ((x1, y1, x2, y1 + side), (x1, y2 - side, x2, y2),
-                                         (x1, y1 + side, x1 + side, y2 - side), (x2 - side, y1 + side, x2, y2 - side)):
-            self.pcell(name, left, bottom, w=f"{right - left:.2f}u", l=f"{top - bottom:.2f}u")
-        inset = 0.08
-        self.box("Metal1", x1 + inset, y1 + inset, x2 - inset, y1 + side - inset)
-        self.box("Metal1", x1 + inset, y2 - side + inset, x2 - inset, y2 - inset)
-        self.box("Metal1", x1 + inset, y1 + inset, x1 + side - inset, y2 - inset)
-        self.box("Metal1", x2 - side + inset, y1 + inset, x2 - inset, y2 - inset)
 
 
 class Mos:
@@ -246,7 +208,7 @@ class Row:
 
         if self.tie:
             kind, net = self.tie
-            core.ring(kind, left, bottom, right, top)
+            core.ring(kind, left, bottom, right, top, RING_WIDTH)
             terminals.append((net, left + RING_WIDTH / 2, bottom + RING_WIDTH / 2))
         if self.well:
             core.box("NWell", left - 0.7, bottom - 0.7, right + 0.7, top + 0.7)
@@ -417,21 +379,9 @@ def build(path):
         core.box("Metal4", sx - 0.18, min(ys) - 0.3, sx + 0.18, top_y)
         if net in PORTS:
             core.box("Metal4.pin", sx - 0.18, top_y - 0.6, sx + 0.18, top_y)
-            core.top.shapes(core.layer["Metal4.label"]).insert(pya.DText(net, sx, top_y - 0.3))
+            core.text("Metal4.label", net, sx, top_y - 0.3)
 
-    # The PCells' own texts (sub!, well) would name nets, so the cell is flattened and they go.
-    core.top.flatten(True)
-    for index in core.layout.layer_indexes():
-        if index == core.layer["Metal4.label"]:
-            continue
-        shapes = core.top.shapes(index)
-        texts = [shape for shape in shapes.each() if shape.is_text()]
-        for shape in texts:
-            shapes.erase(shape)
-
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    core.layout.write(path)
-    box = core.top.dbbox()
+    box = core.write(path, "Metal4.label")
     print(f"core: {box.width():.1f} x {box.height():.1f} um, {len(rows)} rows, {len(spines)} spines")
 
 

@@ -4,18 +4,8 @@
 import os
 import sys
 
-pya = None
-
-
-def load_kit():
-    """KLayout with the kit's PCells, loaded only to draw, so that the plan can be tested without the kit."""
-    global pya
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    os.environ.setdefault("KLAYOUT_PATH", kit)
-    sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
-    import pya as klayout
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    pya = klayout
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import Canvas  # noqa: E402
 
 LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.label": (30, 25),
@@ -50,7 +40,6 @@ STUB_WIDTH = 0.4
 SIDE_WIDTH = 6.0
 INNER_WIDTH = 4.0
 DROP_WIDTH = 1.0
-GRID = 0.005
 
 
 def inner_node(rng, string, k):
@@ -92,35 +81,15 @@ def strings(order):
     return ends
 
 
-class Array:
+class Array(Canvas):
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("fbarray")
-        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.cells = {}
+        super().__init__("fbarray", LAYERS)
         self.verticals = []  # Metal4 lines: (x, width, name)
 
-    def box(self, layer, x1, y1, x2, y2):
-        x1, y1, x2, y2 = (round(value / GRID) * GRID for value in (x1, y1, x2, y2))
-        self.top.shapes(self.layer[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def text(self, name, x, y, pin=False):
+    def label(self, name, x, y, pin=False):
         if pin:
             self.box("Metal3.pin", x - 0.5, y - 0.2, x + 0.5, y + 0.2)
-        self.top.shapes(self.layer["Metal3.label"]).insert(pya.DText(name, x, y))
-
-    def pcell(self, name, x, y, rotation=0, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise SystemExit(f"no PCell {name} {params}")
-            self.cells[key] = cell
-        self.top.insert(pya.DCellInstArray(self.cells[key].cell_index(), pya.DTrans(rotation, False, x, y)))
-
-    def via(self, bottom, top, x, y, columns=1, rows=1):
-        self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
+        self.text("Metal3.label", name, x, y)
 
     def vertical(self, name, x, width, y1, y2):
         """A Metal4 line between two via centres, with room past each."""
@@ -130,17 +99,6 @@ class Array:
                 raise SystemExit(f"Metal4 lines {name} and {other_name} at {x:.2f} and {other:.2f} um collide")
         self.verticals.append((x, width, name))
         self.box("Metal4", x - width / 2, y1, x + width / 2, y2)
-
-    def ring(self, x1, y1, x2, y2):
-        side = RING_WIDTH
-        for left, bottom, right, top in ((x1, y1, x2, y1 + side), (x1, y2 - side, x2, y2),
-                                         (x1, y1 + side, x1 + side, y2 - side), (x2 - side, y1 + side, x2, y2 - side)):
-            self.pcell("ptap1", left, bottom, w=f"{right - left:.2f}u", l=f"{top - bottom:.2f}u")
-        inset = 0.08
-        self.box("Metal1", x1 + inset, y1 + inset, x2 - inset, y1 + side - inset)
-        self.box("Metal1", x1 + inset, y2 - side + inset, x2 - inset, y2 - inset)
-        self.box("Metal1", x1 + inset, y1 + inset, x1 + side - inset, y2 - inset)
-        self.box("Metal1", x2 - side + inset, y1 + inset, x2 - inset, y2 - inset)
 
 
 def field_rows():
@@ -194,7 +152,6 @@ def width_of(net, buses):
 
 
 def build(path):
-    load_kit()
     array = Array()
     order = mirror_order()
     ends = strings(order)
@@ -216,7 +173,7 @@ def build(path):
     ring_x2 = x0 + row_width + 0.2 + RING_GAP + RING_WIDTH
     ring_y1 = -0.61 - RING_GAP - RING_WIDTH
     ring_y2 = UNIT_L + 0.61 + RING_GAP + RING_WIDTH
-    array.ring(ring_x1, ring_y1, ring_x2, ring_y2)
+    array.ring("p", ring_x1, ring_y1, ring_x2, ring_y2, RING_WIDTH)
     for i, unit in enumerate(units):
         if unit is None:
             array.box("Metal1", centres[i] - 0.5, ring_y1 + 0.5, centres[i] + 0.5, -0.2)
@@ -336,32 +293,21 @@ def build(path):
         half = width_of(net, buses) / 2
         array.box("Metal3", low - 0.4, y - half, high + 0.4, y + half)
         if net not in buses:
-            array.text(net, (low + high) / 2, y)
+            array.label(net, (low + high) / 2, y)
 
     # ports on the bottom buses, at the centre of the row, and VSS from the ring
     middle = x0 + row_width / 2
     for net in bottom_buses:
         low, high = tracks[(net, low_y[net])]
-        array.text(net, min(max(middle, low + 1.0), high - 1.0), low_y[net], pin=True)
+        array.label(net, min(max(middle, low + 1.0), high - 1.0), low_y[net], pin=True)
     vss_x = ring_x1 + RING_WIDTH / 2
     vss_y = ring_y1 + RING_WIDTH / 2
     array.via("Metal1", "Metal3", vss_x, vss_y)
     array.box("Metal2", vss_x - 0.6, vss_y - 0.6, vss_x + 0.6, vss_y + 0.6)
     array.box("Metal3", vss_x - 0.6, vss_y - 0.6, vss_x + 0.6, vss_y + 0.6)
-    array.text("VSS", vss_x, vss_y, pin=True)
+    array.label("VSS", vss_x, vss_y, pin=True)
 
-    # The PCells' own texts would name nets, so the cell is flattened and they go.
-    array.top.flatten(True)
-    for index in array.layout.layer_indexes():
-        if index == array.layer["Metal3.label"]:
-            continue
-        shapes = array.top.shapes(index)
-        for shape in [shape for shape in shapes.each() if shape.is_text()]:
-            shapes.erase(shape)
-
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    array.layout.write(path)
-    box = array.top.dbbox()
+    box = array.write(path, "Metal3.label")
     print(f"fbarray: {box.width():.1f} x {box.height():.1f} um, {len(plates)} plates, "
           f"{len(units)} strips, order {''.join(str(r) for r in order)}")
 

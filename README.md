@@ -68,16 +68,18 @@ from 90 to 59 s (doc/failures/ci-cost-two-cores.md).
 
 Each figure says where it comes from:
 
-- **extracted core**: the core (opamp, trimdac and calsw) simulated from its drawn and extracted
-  layout, build/gds/core.gds, with bias, gaincal, fbarray, rangesel, gatedrive, lsup and lsdown on their
-  schematics and the logic in Icarus wherever it acts. The benches take Magic's extraction with its
-  parallel fingers merged and its shorted dummies dropped (layout/merge_fingers.py, 329 MOS into
-  46, every capacitor kept), which signoff matches against the schematic. signoff marks these
-  values "met on the schematic", since not every block is drawn. Every bench of signoff/tia.toml
-  runs this way.
+- **extracted**: the core (opamp, trimdac and calsw) and the feedback array simulated from their
+  drawn and extracted layouts, build/gds/core.gds and build/gds/fbarray.gds, with bias, gaincal,
+  rangesel, gatedrive, lsup and lsdown on their schematics and the logic in Icarus wherever it
+  acts. The benches take Magic's extraction of the core with its parallel fingers merged and its
+  shorted dummies dropped (layout/merge_fingers.py, 329 MOS into 46, every capacitor kept), and
+  Magic's extraction of the array with the floating body net of each strip folded onto the
+  strip's two ends (layout/fold_bodies.py, 3,743 of 3,902 fF kept), both of which signoff matches
+  against the schematic. signoff marks these values "met on the schematic", since not every block
+  is drawn. Every bench of signoff/tia.toml runs this way.
 - **schematic**: blocks simulated from their schematics alone, without the core (the comparator bench:
   lsdown and the bias block with the logic's buffer as load).
-- **model**: the numerical model (model/), fitted at each corner to transistor runs on the extracted core.
+- **model**: the numerical model (model/), fitted at each corner to transistor runs on the extracted netlists.
 - **RTL** and **flow**: the logic in Icarus, and its stock-flow layout with OpenROAD's timing and
   the kit's KLayout DRC and LVS.
 
@@ -87,48 +89,51 @@ rest of the figures by corner.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| Residual input offset 100 us after reset release | 0.6 mV max | 0.058 | 0.156 | 0.110 | extracted core, cal |
-| Residual, mismatch (20 samples) | 0.6 mV max | worst 0.303 | | | extracted core, cal |
-| Reset release to CAL_DONE | 100 us max | 62.0 | 62.0 | 62.0 | extracted core, cal |
-| Analog supply current after calibration | 170 uA max | 130.1 | | | extracted core, cal |
-| Offset before trim, mismatch (30 samples) | mean within 12 mV, sigma 3 mV max | mean -0.27, sigma 1.01 (4 sigma + mean 4.31 mV) | | | extracted core, offset |
-| Trim reach on the weaker side | 12 mV min | 15.9 | 18.3 | 14.1 | extracted core, trim |
-| Ratio of 1 MOhm to 10 kOhm through the closed loop, mismatch (30 samples) | 0.6 % max | mean - 3 sigma -0.39 %, mean + 3 sigma 0.44 % | | | extracted core, ratio |
-| The same ratio at every corner without mismatch (own row) | 0.6 % max | 0.005 | 0.003 | 0.012 | extracted core, ratio |
-| Read error at 1 uA on 1 MOhm | 0.5 % max | 0.009 | 0.015 | 0.012 | extracted core, read |
-| Read error at 100 uA on 10 kOhm | 0.5 % max | 0.015 | 0.018 | 0.002 | extracted core, read |
-| Worst read error, 0.1 to 100 uA, all ranges | 1 % max | 0.061 | 0.115 | 0.162 | extracted core, read |
-| Closed-loop phase margin, worst of 8 ranges at zero and full scale | 50 deg min | 72.4 | 77.4 | 58.7 | extracted core, loop |
-| Model against transistors at 0.1 uA on 1 MOhm | 0.2 pp max | 0.0002 | 0.0003 | 0.0010 | model, model |
+| Residual input offset 100 us after reset release | 0.6 mV max | 0.058 | 0.156 | 0.110 | extracted, cal |
+| Residual, mismatch (20 samples) | 0.6 mV max | worst 0.303 | | | extracted, cal |
+| Reset release to CAL_DONE | 100 us max | 62.0 | 62.0 | 62.0 | extracted, cal |
+| Analog supply current after calibration | 170 uA max | 130.1 | | | extracted, cal |
+| Offset before trim, mismatch (30 samples) | mean within 12 mV, sigma 3 mV max | mean -0.27, sigma 1.01 (4 sigma + mean 4.31 mV) | | | extracted, offset |
+| Trim reach on the weaker side | 12 mV min | 15.9 | 18.3 | 14.1 | extracted, trim |
+| Ratio of 1 MOhm to 10 kOhm through the closed loop, mismatch (30 samples) | 0.6 % max | mean - 3 sigma -0.42 %, mean + 3 sigma 0.49 % | | | extracted, ratio |
+| The same ratio on the extracted array alone, two DC currents, mismatch (30 samples, signoff/feedback.toml) | 0.6 % max | mean - 3 sigma -0.28 %, mean + 3 sigma 0.30 % | | | extracted array, array_ratio |
+| The same ratio at every corner without mismatch (own row) | 0.6 % max | 0.005 | 0.003 | 0.012 | extracted, ratio |
+| Read error at 1 uA on 1 MOhm | 0.5 % max | 0.009 | 0.015 | 0.012 | extracted, read |
+| Read error at 100 uA on 10 kOhm | 0.5 % max | 0.015 | 0.018 | 0.002 | extracted, read |
+| Worst read error, 0.1 to 100 uA, all ranges | 1 % max | 0.061 | 0.115 | 0.162 | extracted, read |
+| Closed-loop phase margin, worst of 8 ranges at zero and full scale | 50 deg min | 72.1 | 77.1 | 58.6 | extracted, loop |
+| Model against transistors at 0.1 uA on 1 MOhm | 0.2 pp max | 0.0006 | 0.0005 | 0.0015 | model, model |
 | Predicted yield for 1 % from 0.1 to 100 uA at 3.0 V (stretch) | 99 % min | 100 (lower bound 99.85) | | | model, model |
-| Input noise on 1 MOhm, 0.1 Hz to 1 kHz, from .noise (stretch) | 10 pA max | 8.7 | 6.7 | 12.4 (missed) | extracted core, noise |
-| Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.032 to 0.038 | 0.037 to 0.041 | 0.021 to 0.035 | extracted core, gain |
-| The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.72 (100 kOhm); 0.33 to 0.72 over the ranges | | | extracted core, gain |
-| Leakage of the off gain source into IIN (own row) | 1 pA max | | | 0.007 | extracted core, gainleak |
-| Gain correction from 27 C read at -20 and 85 C (own rows) | 5 to 15 % | +11.3, -12.6 | | | extracted core, gaindrift |
-| VREF - VOUT at the end of calibration with GAIN_CAL held high since power-up (own row) | 100 mV max | -0.06 | -0.16 | 0.11 | extracted core, cal |
+| Input noise on 1 MOhm, 0.1 Hz to 1 kHz, from .noise (stretch) | 10 pA max | 8.7 | 6.8 | 12.4 (missed) | extracted, noise |
+| The extracted array's own share of it (own row) | 2.5 pA min | 4.07 | 3.17 | 5.49 | extracted, noise |
+| Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.032 to 0.038 | 0.037 to 0.041 | 0.021 to 0.034 | extracted, gain |
+| The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.80 (100 kOhm); 0.33 to 0.80 over the ranges | | | extracted, gain |
+| Leakage of the off gain source into IIN (own row) | 1 pA max | | | 0.007 | extracted, gainleak |
+| Gain correction from 27 C read at -20 and 85 C (own rows) | 5 to 15 % | +11.3, -12.6 | | | extracted, gaindrift |
+| VREF - VOUT at the end of calibration with GAIN_CAL held high since power-up (own row) | 100 mV max | -0.06 | -0.15 | 0.11 | extracted, cal |
 | Predicted yield against the absolute nominal after gain calibration (stretch, own row) | 99 % min | 100 (lower bound 99.85) | | | model, model |
-| Model's offset sigma from the kit against the offset row (own goal) | 0.7 to 1.3 | 0.713 / 1.009 = 0.71 | | | model and extracted core |
-| Model's ratio sigma from the kit against the ratio run, 60 samples (own goal) | 0.7 to 1.3 | 0.1345 / 0.1311 = 1.03 | | | model and extracted core |
-| Clip current and over-range recovery on 10 kOhm (own rows) | 100 uA min, 10 us max | 166 uA, 2.7 us | 109 uA, 5.5 us | 277 uA, 2.3 us | extracted core, clip |
-| Offset left by a 3 mV correction after -20 to 85 C (own row) | 0.15 mV max | 0.010 | 0.081 | 0.087 | extracted core, drift |
-| Trim reach with 10 % kept for DAC mismatch; at 3.0 V, -20 and 85 C (own rows) | 13.2 mV min | 15.9 | 18.3 | 14.1; 13.57 at 3.0 V, -20 C | extracted core, trim |
-| Residual held with margin, corners and 20-sample mismatch (own rows) | 0.35 mV max | 0.058; worst sample 0.303 | 0.156 | 0.110 | extracted core, cal |
-| Phase margin at ff, 3.0 V, -20 C, bcs (own row, review V1) | 50 deg min | | | 69.8 | extracted core, loop |
+| Model's offset sigma from the kit against the offset row (own goal) | 0.7 to 1.3 | 0.713 / 1.009 = 0.71 | | | model and extracted |
+| Model's ratio sigma from the kit against the ratio run, 60 samples (own goal) | 0.7 to 1.3 | 0.1345 / 0.1411 = 0.95 | | | model and extracted |
+| Clip current and over-range recovery on 10 kOhm (own rows) | 100 uA min, 10 us max | 166 uA, 2.7 us | 109 uA, 5.6 us | 277 uA, 2.3 us | extracted, clip |
+| Offset left by a 3 mV correction after -20 to 85 C (own row) | 0.15 mV max | 0.010 | 0.081 | 0.087 | extracted, drift |
+| Trim reach with 10 % kept for DAC mismatch; at 3.0 V, -20 and 85 C (own rows) | 13.2 mV min | 15.9 | 18.3 | 14.1; 13.57 at 3.0 V, -20 C | extracted, trim |
+| Residual held with margin, corners and 20-sample mismatch (own rows) | 0.35 mV max | 0.058; worst sample 0.303 | 0.156 | 0.110 | extracted, cal |
+| Phase margin at ff, 3.0 V, -20 C, bcs (own row, review V1) | 50 deg min | | | 69.6 | extracted, loop |
 | Wrong decisions of the calibration comparator, OUT 2 mV above and below VREF (own row) | 0 | 0 | 0 | 0 | schematic, comparator |
 | Logic bench failures, unknowns after reset, and clocks with a third range closed on RANGE bits written up to 2 us apart (own row) | 0 | 0, 0, 0 | | | RTL, logic |
 | Logic flow: router violations, setup and hold slack (slow, fast Liberty, 5 % derate, worst of the flow's own, min, nominal and max RC extraction), KLayout DRC and LVS errors | 0, 0 ns min, 0, 0 | 0; 2998.5 / 0.296 ns; 2999.3 / 0.096 ns; 0; 0 | | | flow, flow |
-| Worst IIN excursion over six range changes at a steady current (own row) | 50 mV max | 12.0 | 14.6 | 9.7 | extracted core, rangestep |
-| Worst time from the pins' change to VREF - VOUT within 0.1 % (own row) | 150 us max | 80.8 | 92.4 | 79.5 | extracted core, rangestep |
-| Calibration on 10 kOhm with 20 uA switched on at CAL_DONE: residual before it, CAL_DONE, IIN excursion after it (own rows) | 0.6 mV, 100 us, 50 mV max | 0.058, 62.0, 14.8 | 0.157, 62.0, 18.3 | 0.110, 62.0, 12.0 | extracted core, calrange |
-| Phase margin with the 50 kOhm gate on and the 10 kOhm gate at one and two times its resistor, zero and 20 uA (printed, not held) | | 41.5 | 52.1 | 30.4; 37.7 at 3.0 V, -20 C | extracted core, loop |
+| Worst IIN excursion over six range changes at a steady current (own row) | 50 mV max | 12.0 | 14.7 | 9.7 | extracted, rangestep |
+| Worst time from the pins' change to VREF - VOUT within 0.1 % (own row) | 150 us max | 77.3 | 97.2 | 80.0 | extracted, rangestep |
+| Calibration on 10 kOhm with 20 uA switched on at CAL_DONE: residual before it, CAL_DONE, IIN excursion after it (own rows) | 0.6 mV, 100 us, 50 mV max | 0.058, 62.0, 14.7 | 0.157, 62.0, 18.2 | 0.110, 62.0, 11.9 | extracted, calrange |
+| Phase margin with the 50 kOhm gate on and the 10 kOhm gate at one and two times its resistor, zero and 20 uA (printed, not held) | | 41.2 | 51.9 | 30.1; 37.4 at 3.0 V, -20 C | extracted, loop |
 
 The model takes every mismatch sigma from the kit's parameters (sg13g2_moshv_mismatch.lib and
 rhigh's smm_rsh) and the drawn areas, with gm/I from an operating point at the corner. Its ratio
-sigma of 0.135 % is 3 % above the 0.131 % that the ratio run measures over 60 samples. Its offset
-sigma of 0.71 mV is 29 % below the 1.01 mV of this run's 30 offset samples, at the edge of the
-goal's 30 %. The gate drives added devices to the netlist, which redraws every mismatch sample, and
-this draw of 30 lies high: 60 samples on each of seeds 2, 3 and 4 give 0.84, 0.72 and 0.71 mV (the
+sigma of 0.135 % is 5 % below the 0.141 % that the ratio run measures over 60 samples on the
+extracted array. Its offset sigma of 0.71 mV is 29 % below the 1.01 mV of this run's 30 offset
+samples, at the edge of the goal's 30 %. The gate drives added devices to the netlist, which
+redrew every mismatch sample, and this draw of 30 lies high (the drawn array did not move the
+core's draws): 60 samples on each of seeds 2, 3 and 4 give 0.84, 0.72 and 0.71 mV (the
 table below). A 30-sample sigma scatters by 13 %, as the ratio's did before its row took 60 samples
 (doc/failures/ratio-sigma-goal-samples.md).
 
@@ -138,10 +143,22 @@ its offset rows on its merged extraction (mean -0.27 mV, sigma 0.68 mV in 30 sam
 Our own rule script (layout/rules.py) counted zero LU.b and wide-metal spacing violations and zero
 ports without a label on metal.
 
+The drawn feedback array (layout/fbarray.py, doc/fbarray_layout.png) is 435.3 x 212.6 um,
+92,523 um^2, so core and array together take 0.195 mm^2 of the plan's 0.24 mm^2. Its 58 rhigh
+units stand in one row in a mirror order of 29 units a side, with two dummies on VSS at each end,
+under its 17 MIM plates (73,727 um^2, 42 % of the kit's recommended MIM for a chip). In the same run
+signoff/feedback.toml found it DRC-clean and matched in LVS, held the locked ratio of its 1 MOhm to
+its 10 kOhm range on its extraction alone (mean - 3 sigma -0.28 %, mean + 3 sigma 0.30 % in 30
+samples at 3.0 V, against 0.6 %), and our rule script counted zero violations and zero unlabelled
+ports on it. Every bench of signoff/tia.toml simulates its extraction, and the noise bench finds the
+extracted resistors making their thermal noise (own row noise_array: 4.07, 3.17 and 5.49 pA at tt,
+slow and fast, the 1 MOhm range's 4kT/R over the band).
+
 The planted faults (tests/faults/) were each caught in the same run, each by the shortest run that
 sees it: the follower switch driven in the compare clocks by the logic bench's sequence check, the
-1 MOhm resistor of nine units by the ratio at every corner (ratio_corners) and by the model's unit
-spread on the array bench, the inverted comparator sense in the logic by the logic bench, the
+1 MOhm resistor of nine units, in the schematic and the drawn array alike, by the ratio at every
+corner (ratio_corners, -9.99 to -10.0 %) and by the model's unit spread on the array bench, a unit
+of the 1 MOhm string linked into the 800 kOhm string in the array's layout by LVS (array_link), the inverted comparator sense in the logic by the logic bench, the
 comparator's input gates exchanged in lsdown by the comparator bench (two wrong decisions at every
 corner), in+ and in- exchanged at the drawn pair by LVS, the force-gate drives' current limit
 bypassed by rangestep's excursion row (range_kick), and the two-sample RANGE filter removed by the
@@ -215,7 +232,7 @@ the rule script (installed by .ci/run); the layout script runs in $PYTHON_EXE, w
 | circuits/ | One hand-written SPICE subcircuit a block: bias, gaincal (IBIAS input mirror and the 1 uA gain source), opamp, trimdac, calsw, core, fbarray, rangesel, gatedrive (the slew-limited force-gate drives), lsup, lsdown, and the analog top tia |
 | rtl/ | tia_ctrl.sv (reset, range and GAIN_CAL synchronisers, the two-sample RANGE filter and ramped range changes, SAR calibration) and its cosimulation wrapper |
 | benches/ | Plain ngspice decks: cal, calrange (calibration on 10 kOhm with a current at CAL_DONE), read, rangestep (range changes at a steady current), offset, trim, ratio, noise (with noise_array.py, the array's share), drift, gain, gainleak, gaindrift, clip, comparator (lsdown alone), with shared pin, control and first-guess includes; the loop bench (loop.py with its fixture loop.inc and its judge loop_margin.py), core_offset for the drawn core and array_ratio for the drawn array |
-| layout/ | core.py and fbarray.py, which draw the core and the feedback array from the kit's PCells; merge_fingers.py, which merges the parallel fingers of the core's extraction, and fold_bodies.py, which folds the array's strip bodies onto their ends; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the pictures |
+| layout/ | core.py and fbarray.py, which draw the core and the feedback array from the kit's PCells with the helpers of canvas.py; merge_fingers.py, which merges the parallel fingers of the core's extraction, and fold_bodies.py, which folds the array's strip bodies onto their ends; rules.py, our own LU.b, wide-metal spacing and port-label count; plot.py for the pictures |
 | model/ | The numerical model, its sign-off command bench (run_model.py, which with the argument array is also the short array bench of the unit spread) and its tests |
 | scripts/, flow/ | The logic bench, the crossings run (crossings.py), the pictures and datasheet figures (plots.py, characterise.py), and the stock-flow script with its configuration, extraction, DRC and LVS |
 | signoff/ | tia.toml (cells, benches, faults), core.toml (the drawn core) and feedback.toml (the drawn feedback array), the locked tia.limits.toml, core.limits.toml and feedback.limits.toml, and pending |

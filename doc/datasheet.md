@@ -134,45 +134,49 @@ to the copy adds about 0.11 % (the model's kit equations) to 0.13 % (a 40-draw b
 
 ## Electrical characteristics
 
-Figures come from the CI run of commit f367973 (`taskset -c 0,1 bash .ci/run` on a clean clone),
-with the core simulated from its extracted layout, parallel fingers merged, and the other blocks on
-their schematics (marked "extracted core"), from the model fitted to that run ("model"), or from `make characterise` on commit d3cc9a0
-("characterise", doc/characterisation.md, same blocks; f367973 adds only gaincal's two 1 pF plates). Corners: tt (3.3 V, 27 C), slow (ss,
+Figures come from the CI run of commit 2242f14 (`taskset -c 0,1 bash .ci/run` on a clean clone),
+with the core and the feedback array simulated from their extracted layouts (the core's parallel
+fingers merged, the array's strip bodies folded onto their ends) and the other blocks on their
+schematics (marked "extracted"), from the model fitted to that run ("model"), or from `make
+characterise` on commit d3cc9a0 ("characterise", doc/characterisation.md, with the array still on
+its schematic and before gaincal's two 1 pF plates). Corners: tt (3.3 V, 27 C), slow (ss,
 3.0 V, -20 C, resistors and capacitors wcs), fast (ff, 3.6 V, 85 C, bcs). Mismatch runs are at tt
 and 3.0 V with fixed seeds.
 
 | Parameter | Condition | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| Analog supply current | after calibration, zero sensor current | 130.1 uA | 130.2 uA | 130.0 uA | 170 uA at tt | extracted core, cal |
+| Analog supply current | after calibration, zero sensor current | 130.1 uA | 130.2 uA | 130.0 uA | 170 uA at tt | extracted, cal |
 | Analog supply current | during calibration | 137.3 uA | 137.0 uA | 137.7 uA | | characterise |
-| Reset release to CAL_DONE | loop closed on the selected range | 62.0 us | 62.0 us | 62.0 us | 100 us | extracted core, cal |
-| IIN excursion after CAL_DONE | 10 kOhm, 20 uA switched on as CAL_DONE rises | 14.8 mV | 18.3 mV | 12.0 mV | 50 mV (own) | extracted core, calrange |
-| Residual input offset | 100 us after reset release | 0.058 mV | 0.156 mV | 0.110 mV | 0.6 mV | extracted core, cal |
-| Residual input offset, mismatch | worst of 20 samples | 0.303 mV | | | 0.6 mV | extracted core, cal |
-| Offset before trim, mismatch | 30 samples | mean -0.27 mV, sigma 1.01 mV (mean + 4 sigma 4.31 mV) | | | 4 sigma + mean within 12 mV | extracted core, offset |
-| Trim reach | weaker side of zero | 15.9 mV | 18.3 mV | 14.1 mV | 12 mV | extracted core, trim |
-| Offset left after -20 to 85 C | 3 mV correction | 0.010 mV | 0.081 mV | 0.087 mV | 0.15 mV (own) | extracted core, drift |
-| Read error at 1 uA on 1 MOhm | against the corner's resistor | 0.009 % | 0.015 % | 0.012 % | 0.5 % | extracted core, read |
-| Read error at 100 uA on 10 kOhm | against the corner's resistor | 0.015 % | 0.018 % | 0.002 % | 0.5 % | extracted core, read |
-| Worst read error | 0.1 to 100 uA, all ranges | 0.061 % | 0.115 % | 0.162 % | 1 % | extracted core, read |
-| Ratio of 1 MOhm to 10 kOhm, mismatch | 30 samples | mean - 3 sigma -0.39 %, mean + 3 sigma +0.44 % | | | 0.6 % | extracted core, ratio |
-| Range-change excursion of IIN | worst of six changes at a steady current | 12.0 mV | 14.6 mV | 9.7 mV | 50 mV (own) | extracted core, rangestep |
-| Range-change settling | pins' change to VREF - VOUT within 0.1 %, worst of six | 80.8 us | 92.4 us | 79.5 us | 150 us (own) | extracted core, rangestep |
+| Reset release to CAL_DONE | loop closed on the selected range | 62.0 us | 62.0 us | 62.0 us | 100 us | extracted, cal |
+| IIN excursion after CAL_DONE | 10 kOhm, 20 uA switched on as CAL_DONE rises | 14.8 mV | 18.3 mV | 12.0 mV | 50 mV (own) | extracted, calrange |
+| Residual input offset | 100 us after reset release | 0.058 mV | 0.156 mV | 0.110 mV | 0.6 mV | extracted, cal |
+| Residual input offset, mismatch | worst of 20 samples | 0.303 mV | | | 0.6 mV | extracted, cal |
+| Offset before trim, mismatch | 30 samples | mean -0.27 mV, sigma 1.01 mV (mean + 4 sigma 4.31 mV) | | | 4 sigma + mean within 12 mV | extracted, offset |
+| Trim reach | weaker side of zero | 15.9 mV | 18.3 mV | 14.1 mV | 12 mV | extracted, trim |
+| Offset left after -20 to 85 C | 3 mV correction | 0.010 mV | 0.081 mV | 0.087 mV | 0.15 mV (own) | extracted, drift |
+| Read error at 1 uA on 1 MOhm | against the corner's resistor | 0.009 % | 0.015 % | 0.012 % | 0.5 % | extracted, read |
+| Read error at 100 uA on 10 kOhm | against the corner's resistor | 0.015 % | 0.018 % | 0.002 % | 0.5 % | extracted, read |
+| Worst read error | 0.1 to 100 uA, all ranges | 0.061 % | 0.115 % | 0.162 % | 1 % | extracted, read |
+| Ratio of 1 MOhm to 10 kOhm, mismatch | 30 samples | mean - 3 sigma -0.42 %, mean + 3 sigma +0.49 % | | | 0.6 % | extracted, ratio |
+| Ratio of 1 MOhm to 10 kOhm, array alone | two DC currents, 30 samples | mean - 3 sigma -0.28 %, mean + 3 sigma +0.30 % | | | 0.6 % | extracted array, array_ratio |
+| Range-change excursion of IIN | worst of six changes at a steady current | 12.0 mV | 14.7 mV | 9.7 mV | 50 mV (own) | extracted, rangestep |
+| Range-change settling | pins' change to VREF - VOUT within 0.1 %, worst of six | 77.3 us | 97.2 us | 80.0 us | 150 us (own) | extracted, rangestep |
 | Range change time | host's write to a reading, RANGE bits within 2 us of each other | 100 us | 100 us | 100 us | | from the settling above |
-| Off-gate leakage into the resistor ends | OUT 1.4 V below VREF | 0.09 pA | 0.04 pA | 0.44 pA | | extracted core, read |
-| Phase margin, worst range | 100 pF at IIN, zero and full scale | 72.4 deg | 77.4 deg | 58.7 deg | 50 deg | extracted core, loop |
-| Phase margin during a change | 50 kOhm gate on, 10 kOhm gate at 1 and 2 times its resistor, 0 and 20 uA | 41.5 deg | 52.1 deg | 30.4 deg | for about 1 us, not held | extracted core, loop |
+| Off-gate leakage into the resistor ends | OUT 1.4 V below VREF | 0.09 pA | 0.04 pA | 0.44 pA | | extracted, read |
+| Phase margin, worst range | 100 pF at IIN, zero and full scale | 72.1 deg | 77.1 deg | 58.6 deg | 50 deg | extracted, loop |
+| Phase margin during a change | 50 kOhm gate on, 10 kOhm gate at 1 and 2 times its resistor, 0 and 20 uA | 41.2 deg | 51.9 deg | 30.1 deg | for about 1 us, not held | extracted, loop |
 | Largest sensor capacitance | every range keeps 50 deg | 300 pF | 300 pF | 150 pF | | characterise |
-| Clip current on 10 kOhm | reading leaves 1 % | 166 uA | 109 uA | 277 uA | 100 uA (own) | extracted core, clip |
-| Over-range recovery on 10 kOhm | 150 to 50 uA, back within 0.5 % | 2.7 us | 5.5 us | 2.3 us | 10 us (own) | extracted core, clip |
-| Input noise on 1 MOhm | 0.1 Hz to 1 kHz, from .noise | 8.7 pA | 6.7 pA | 12.4 pA (missed) | 10 pA (stretch) | extracted core, noise |
-| Gain error after one-point calibration | full scale, every range | 0.032 to 0.038 % | 0.037 to 0.041 % | 0.021 to 0.035 % | 1 % (own) | extracted core, gain |
-| Gain error after calibration, mismatch | 20 samples, worst range (100 kOhm), mean + 3 sigma | 0.72 % | | | 1 % (own) | extracted core, gain |
-| Gain correction taken at 27 C | read at -20 C, 85 C | +11.3 %, -12.6 % | | | | extracted core, gaindrift |
-| Gain source leakage into IIN | off, IIN within 0.6 mV of VREF | | | 0.007 pA | 1 pA (own) | extracted core, gainleak |
+| Clip current on 10 kOhm | reading leaves 1 % | 166 uA | 109 uA | 277 uA | 100 uA (own) | extracted, clip |
+| Over-range recovery on 10 kOhm | 150 to 50 uA, back within 0.5 % | 2.7 us | 5.6 us | 2.3 us | 10 us (own) | extracted, clip |
+| Input noise on 1 MOhm | 0.1 Hz to 1 kHz, from .noise | 8.7 pA | 6.8 pA | 12.4 pA (missed) | 10 pA (stretch) | extracted, noise |
+| Input noise of the feedback array alone | the same, extracted array's resistors only | 4.07 pA | 3.17 pA | 5.49 pA | 2.5 pA min (own) | extracted, noise |
+| Gain error after one-point calibration | full scale, every range | 0.032 to 0.038 % | 0.037 to 0.041 % | 0.021 to 0.034 % | 1 % (own) | extracted, gain |
+| Gain error after calibration, mismatch | 20 samples, worst range (100 kOhm), mean + 3 sigma | 0.80 % | | | 1 % (own) | extracted, gain |
+| Gain correction taken at 27 C | read at -20 C, 85 C | +11.3 %, -12.6 % | | | | extracted, gaindrift |
+| Gain source leakage into IIN | off, IIN within 0.6 mV of VREF | | | 0.007 pA | 1 pA (own) | extracted, gainleak |
 | Gain source settling | GAIN_CAL pin to 0.1 % on 1 MOhm | 35 us | | | | characterise |
 | Charge through VREF during calibration | either way, net | 1.28 pC, 0.11 pC | 1.20 pC, 0.18 pC | 1.34 pC, 0.002 pC | | characterise |
-| Model against transistors | read error at 0.1 uA on 1 MOhm | 0.0002 pp | 0.0003 pp | 0.0010 pp | 0.2 pp | model |
+| Model against transistors | read error at 0.1 uA on 1 MOhm | 0.0006 pp | 0.0005 pp | 0.0015 pp | 0.2 pp | model |
 | Predicted yield, 1 % from 0.1 to 100 uA | against the corner's resistors, and against the absolute nominal after gain calibration | 100 %, 100 % (lower bound 99.85 %, 2000 parts) | | | 99 % (stretch) | model, at 3.0 V |
 
 The model draws its mismatch from the kit's parameters and the drawn areas. It predicts an offset
@@ -208,15 +212,34 @@ search settles the trim code in six decisions and CAL_DONE rises 62 us after the
 
 ![Core layout](core_layout.png)
 
+![Feedback array layout](fbarray_layout.png)
+
 ## Layout
 
 The op-amp, trim DAC and calibration switches are drawn as one core from the kit's PCells
 (layout/core.py), 240.1 x 428.7 um (0.103 mm2), with a common-centroid input pair and the DAC units
-spread over their array. It is DRC clean and matches its schematic in LVS, and every figure marked
-"extracted core" simulates its extracted netlist. The other blocks are not drawn yet. By their
-device areas the feedback array takes about 75,000 um2 of MIM, with the 58 rhigh units and the
-force and sense gates beneath it, the IBIAS input mirror and gain source about 10,000 um2, and the
-shifters, gate drives, bias and comparator a few thousand; the logic's stock-flow layout is 5,195 um2 of cells
-(the flow bench of the CI run above). The
-macro should come in near 0.2 mm2. The offset of the drawn core alone, in 30 mismatch samples at
-3.0 V on its extraction, is in the core's own sign-off (signoff/core.toml).
+spread over their array. The feedback array is drawn by layout/fbarray.py, 435.3 x 212.6 um
+(92,523 um2), so core and array together take 0.195 mm2. Both are DRC clean and match their
+schematics in LVS, and every figure marked "extracted" simulates their extracted netlists. The
+offset of the drawn core alone, in 30 mismatch samples at 3.0 V on its extraction, is in the core's
+own sign-off (signoff/core.toml), and the array's ratio on its extraction in the array's
+(signoff/feedback.toml). The range switches, gate drives, shifters, comparator, bias and gain
+source are not drawn yet, and the logic's stock-flow layout is 5,195 um2 of cells (the flow bench
+of the CI run above) on the flow's 150 x 150 um die.
+
+The array's 58 rhigh units (2 x 141 um) stand in one row at a 4 um pitch with two dummies on VSS at
+each end, inside a substrate tie ring. The ranges are interleaved in a mirror order of 29 units a
+side, so the centroid of every range sits at the centre of the row and a linear gradient of sheet
+resistance cancels in every ratio. Series links and the range ends run on Metal3 tracks in a
+channel above and below the strips, and the 17 MIM plates (Metal5 to TopMetal1) stand over the row
+in three rows, each range's plates together, with every top plate on IIN. The array holds 73,727
+um2 of MIM, 42 % of the kit's recommended total for a chip (174,800 um2, rule MIM.gR), which the
+chip's other MIM must leave room for. Its TopMetal1 covers 79 % of its area, above the chip-wide
+maximum of 70 % (TM1.d), so the chip's fill elsewhere must bring the global density down. Nothing
+should be routed on TopMetal2 over the array, where it would couple into IIN.
+
+IIN and RE0 carry the 10 kOhm range's 100 uA on 4 um Metal3 buses, and RE0 joins its top and bottom
+channels by four Metal4 straps. From Metal3 and Metal4's typical 0.088 Ohm per square, they add
+about 3 Ohm (0.03 %) to the 10 kOhm range alone, which the extraction (capacitance only) does not
+hold. The ports (IIN, RE0 to RE7) are labelled on their Metal3 buses in the bottom channel, and VSS on
+the tie ring's corner.
