@@ -4,8 +4,6 @@ One-point gain calibration on 1 MOhm, then every range at full scale against the
 .include static.inc
 .param vdd=3.3 vddd=1.2
 .param code=32 rng=7 ramp=0 gcal=0 gcal_start=1 gcal_rise=1u gcal_fall=2u
-* KLU runs this transient about twice as fast as Sparse, with the same results
-.options klu
 
 * Static controls of a read (static.inc), the trim at mid-code. The host's readings are
 * VREF - VOUT, and each is taken as a difference from the zero-current reading of the

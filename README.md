@@ -184,7 +184,8 @@ stays in signoff/pending (doc/failures/merged-core-residual-spread.md). The draw
 since the runs of its offset bench on seeds 2 to 30 (mean -0.78 to -0.28 mV, sigma 0.47 to 0.89 mV).
 
 `make crossings` ran cal, read, loop, trim, gain and gainleak once at five crossings of the corners
-on commit f367973 (doc/crossings.md, extracted core). Every row that gave values held, the weakest
+on commit f367973 (doc/crossings.md), with the core extracted and the array still on its schematic;
+it was not rerun on the drawn array. Every row that gave values held, the weakest
 being a phase margin of 58.3 degrees (ff, 3.0 V, 85 C) and a trim reach of 13.57 mV (ff, 3.0 V,
 -20 C). The gain bench found no operating point at ff, 3.0 V, -20 C, as it did on commit b49029d
 before this change, so the gain rows are unmeasured there; the item is on signoff/pending. The same
@@ -199,8 +200,8 @@ recalibrate the gain whenever the die has moved by 2 K.
 
 Open items, every one printed by CI, are in signoff/pending: the noise stretch row at fast, after
 three recorded attempts, the residual's margin row whose earlier miss is not explained, the gain
-bench's operating point at one crossing, and the parts of the plan not built yet (the drawn
-feedback array with its locked row, the other blocks drawn and the macro assembled).
+bench's operating point at one crossing, and the parts of the plan not built yet (the range
+switches, gate drives, shifters, comparator, bias and gain source drawn, and the macro assembled).
 
 ## Commands
 

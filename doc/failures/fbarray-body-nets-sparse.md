@@ -10,4 +10,4 @@ Magic extracts the body of each of the 62 rhigh strips as a net of its own, join
 
 ## Fix
 
-layout/fold_bodies.py folds each body's capacitors in halves onto the two ends of its strip, a pi section of the line, and every bench of signoff/tia.toml simulates that netlist (extracted = build/extracted/fbarray_folded.spice), which signoff matches against the schematic. It keeps 3,743 of Magic's 3,902 fF. The slow gain run then took 120 s, as with the schematic. The body's substrate capacitance is now counted twice, once by the model and once folded, which errs towards less phase margin; the loop at fast gave 58.6 degrees against 58.7. The gain bench also moved to KLU, as cal and read had before, which took it to 55 to 58 s at every corner with the errors equal to within 2e-4 percentage points.
+layout/fold_bodies.py folds each body's capacitors in halves onto the two ends of its strip, a pi section of the line, and every bench of signoff/tia.toml simulates that netlist (extracted = build/extracted/fbarray_folded.spice), which signoff matches against the schematic. It keeps 3,743 of Magic's 3,902 fF. The slow gain run then took 120 s, as with the schematic. The body's substrate capacitance is now counted twice, once by the model and once folded, which errs towards less phase margin; the loop at fast gave 58.6 degrees against 58.7. The gain bench was also moved to KLU, as cal and read had been before, which took it to 55 to 58 s at every corner with the errors equal to within 2e-4 percentage points. On mismatch seed 2, though, KLU found no operating point for sample 10 (a singular matrix at the 800 kOhm string's inner node r6_5, then failed gmin and source stepping and a failed transient op), where Sparse solved the same deck. The gain bench therefore stays on Sparse, as the trim deck did for the same reason; at tt Sparse takes 61 s against KLU's 59 s, and the saving was only at slow.
