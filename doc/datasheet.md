@@ -189,6 +189,9 @@ parts within 0.63 % worst read error after gain calibration at tt.
 
 ## Curves
 
+The curves come from `make plots` on commit 26acb00, with the core and the array extracted
+(doc/plots.md names each one's generator).
+
 ![Read error against sensor current](read_error.png)
 
 The read error of every range at both ends of its band, after calibration, against the corner's
