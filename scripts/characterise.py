@@ -151,8 +151,9 @@ def report(revision, conditions, sweeps, loads, gain):
         "",
         "These are datasheet figures that no sign-off row holds. Every one comes from `signoff sim` runs of the "
         "macro's benches on signoff/tia.toml, or from copies of their run decks with lines added, with the core "
-        "(opamp, trimdac and calsw) simulated from its extracted layout (build/gds/core.gds) and bias, fbarray, "
-        "rangesel, gatedrive, lsup, lsdown and gaincal on their schematics. No mismatch samples were run. "
+        "(opamp, trimdac and calsw) and the feedback array simulated from their extracted layouts "
+        "(build/gds/core.gds, build/gds/fbarray.gds) and bias, rangesel, gatedrive, lsup, lsdown and gaincal on "
+        "their schematics. No mismatch samples were run. "
         "The corners are those of the sign-off:",
         "",
         "| Corner | Process | VDDA (V) | Temperature (C) |",

@@ -98,8 +98,9 @@ def report(run):
         "through `signoff sim` on the macro's configuration with these corners added. The status column "
         "of the first table is signoff's own verdict for each row over all five crossings. A row with "
         "`at` ran at each of its points at every crossing, and the second table gives the range over them. "
-        "The core (opamp, trimdac and calsw) is simulated from its extracted layout (build/gds/core.gds); "
-        "bias, fbarray, rangesel, gatedrive, lsup, lsdown and gaincal are on their schematics, which is why signoff marks "
+        "The core (opamp, trimdac and calsw) and the feedback array are simulated from their extracted layouts "
+        "(build/gds/core.gds, build/gds/fbarray.gds); bias, rangesel, gatedrive, lsup, lsdown and gaincal are on "
+        "their schematics, which is why signoff marks "
         "each value 'schematic'.",
         "",
         "| Crossing | Process | VDDA (V) | Temperature (C) | Resistors and capacitors | VDDD (V) |",

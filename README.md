@@ -166,22 +166,24 @@ logic bench's count of third ranges (logic_skew).
 
 Every mismatch row also gave a value in every sample on three sample seeds besides the project's
 (`signoff sim signoff/tia.toml BENCH --corner tt --samples N --seed S`, S = 2, 3 and 4, on commit
-f367973; N = 20 for cal and gain, 60 for offset and ratio, so those two rows took 60 samples
-there). The project's own draw is the CI run above. Each cell is the row's worst figure over the
-samples.
+26acb00; N = 20 for cal and gain, 60 for offset and ratio, so those two rows took 60 samples
+there, and the array's own row on signoff/feedback.toml with its 30). The project's own draw is the
+CI run above. Each cell is the row's worst figure over the samples.
 
-| Seed | Residual, 20 samples (mV) | CAL_DONE (us) | Offset mean / sigma (mV) | Ratio, worst of mean +- 3 sigma / sigma (%) | Gain after calibration, worst range, worst of mean +- 3 sigma (%) |
-|---|---|---|---|---|---|
-| project's | 0.303 | 62.0 | -0.27 / 1.01 (30 samples) | 0.44 (30) / 0.131 (60) | 0.72 (100k) |
-| 2 | 0.288 | 62.0 | -0.39 / 0.84 (60) | 0.37 / 0.118 (60) | 0.76 (400k, mean - 3 sigma) |
-| 3 | 0.294 | 62.0 | -0.43 / 0.72 (60) | 0.50 / 0.150 (60) | 0.81 (800k, mean - 3 sigma) |
-| 4 | 0.296 | 62.0 | -0.42 / 0.71 (60) | 0.38 / 0.117 (60) | 0.83 (400k) |
+| Seed | Residual, 20 samples (mV) | CAL_DONE (us) | Offset mean / sigma (mV) | Ratio, worst of mean +- 3 sigma / sigma (%) | Array alone, worst of mean +- 3 sigma (%) | Gain after calibration, worst range, worst of mean +- 3 sigma (%) |
+|---|---|---|---|---|---|---|
+| project's | 0.303 | 62.0 | -0.27 / 1.01 (30 samples) | 0.49 (30) / 0.141 (60) | 0.30 | 0.80 (100k) |
+| 2 | 0.288 | 62.0 | -0.39 / 0.84 (60) | 0.43 / 0.138 (60) | 0.53 | 0.74 (600k) |
+| 3 | 0.294 | 62.0 | -0.43 / 0.72 (60) | 0.42 / 0.129 (60) | 0.48 | 0.76 (600k, mean - 3 sigma) |
+| 4 | 0.296 | 62.0 | -0.42 / 0.71 (60) | 0.45 / 0.149 (60) | 0.44 | 0.90 (400k) |
 
-The residual's own margin row (0.35 mV) is met on every seed now. On commit b7c2894 it was missed on
+The residual's own margin row (0.35 mV) is met on every seed. On commit b7c2894 it was missed on
 seed 4 at 0.354 mV, and the merged extraction ran about 0.06 mV above Magic's unmerged netlist
-there; the new devices redraw those samples, so that spread is still not explained and the item
-stays in signoff/pending (doc/failures/merged-core-residual-spread.md). The drawn core is unchanged
-since the runs of its offset bench on seeds 2 to 30 (mean -0.78 to -0.28 mV, sigma 0.47 to 0.89 mV).
+there; the gate drives' devices have since redrawn those samples (the drawn array moved only the
+resistors' draws), so that spread is still not explained and the item stays in signoff/pending
+(doc/failures/merged-core-residual-spread.md). The drawn core is unchanged since the runs of its
+offset bench on seeds 2 to 30 (mean -0.78 to -0.28 mV, sigma 0.47 to 0.89 mV). The gain rows come
+closest on seed 4, at 0.90 % on 400 kOhm, and the array's own ratio on seed 2, at -0.53 %.
 
 `make crossings` ran cal, read, loop, trim, gain and gainleak once at five crossings of the corners
 on commit f367973 (doc/crossings.md), with the core extracted and the array still on its schematic;
