@@ -273,4 +273,4 @@ block with ideal drives, which are not committed.
        counted when the macro is assembled, a later step on signoff/pending (drawn-blocks).
      - the array's area figure in signoff/feedback.toml, with its DRC, LVS and locked array_ratio
        (mean - 3 sigma -0.28 %, mean + 3 sigma 0.30 % in 30 samples at 3.0 V), in the CI run of
-       commit 2242f14; the macro's area figure (not built yet)
+       commit 26acb00; the macro's area figure (not built yet)

@@ -34,29 +34,39 @@ corner.
 ## Results
 
 Every figure below comes from one run, unless it names another: `taskset -c 0,1 bash .ci/run` on a
-clean clone of commit f367973 with an empty HOME, which ran `signoff run signoff/core.toml` and
-`signoff run signoff/tia.toml`, both to SIGNOFF PASS. Pinned to two cores it took 70.3 minutes and
-131.6 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a budget of 80
-minutes and 150 CPU-minutes; mismatch runs of other seeds shared the machine's other six cores
-meanwhile. The same commit on all 8 cores took 25.2 minutes (132.4 CPU-minutes), against the
-budget of 30, with the same figures (values.csv compared). Commit e3ec66c, which changes only documents and the
-text of signoff/pending, ran on all 8 cores in 25.4 minutes (134.9 CPU-minutes) to SIGNOFF PASS with
-the same figures; the two-core run was not repeated on it. Where the two-core run spent its time,
-summed over each bench's runs from each run deck's writing to its log's last line:
+clean clone of commit 26acb00 with an empty HOME, which ran `signoff run` on signoff/core.toml,
+signoff/feedback.toml and signoff/tia.toml, all three to SIGNOFF PASS. Pinned to two cores it took
+76.6 minutes and 142.1 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a
+budget of 80 minutes and 150 CPU-minutes. The machine's other six cores were busy meanwhile with
+mismatch runs of other seeds, `make plots` and `make characterise`. Commit 2242f14, which differs
+in the gain bench's solver (KLU, dropped since, doc/failures/fbarray-body-nets-sparse.md) and in
+the layout scripts' shared helpers (the same shapes), ran on all 8 cores in 27.8 minutes (143.1
+CPU-minutes) to SIGNOFF PASS, against the budget of 30, with the same figures except the gain rows,
+which differ by under 2e-4 percentage points. Where the two-core run spent its time, summed over
+each bench's runs from each run deck's writing to its log's last line:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| gain | 23 | 23.4 |
-| cal | 23 | 19.9 |
-| ratio | 63 | 16.4 |
-| read | 3 | 11.2 |
-| loop | 4 | 10.7 |
-| rangestep | 3 | 7.1 |
-| trim | 9 | 5.8 |
-| model | 4 | 5.1 |
+| gain | 23 | 29.0 |
+| cal | 23 | 19.3 |
+| ratio | 63 | 17.4 |
+| read | 3 | 11.3 |
+| loop | 4 | 9.8 |
+| rangestep | 3 | 9.1 |
+| trim | 9 | 6.0 |
+| model | 4 | 5.0 |
 | offset | 30 | 2.7 |
-| calrange | 3 | 2.1 |
-| clip, drift, flow, noise, gaindrift, logic, array, comparator, gainleak | 19 | 6.0 |
+| calrange | 3 | 2.7 |
+| clip | 3 | 2.2 |
+| flow, drift, noise, gaindrift, logic, array, comparator, gainleak | 16 | 4.8 |
+
+The planted faults took 10.2 minutes of the run (rangestep at every corner for drive_unlimited, and
+the array drawn and extracted again for nine_units), and signoff/feedback.toml under a minute.
+Since the run of commit f367973 (70.3 minutes), the gain, rangestep and calrange runs took about a
+quarter longer while cal and read took as long, and the faults' new builds and the array's own
+sign-off were added. Side by side on one core each, the gain deck at tt took 80 s with the folded
+array and 84 s with the array's schematic, so the extraction itself costs nothing there; the
+growth is put down to the heavier load on the other six cores this time, which was not measured.
 
 The slow gates cost most of the growth since commit b7c2894 (35.3 minutes and 69.4 CPU-minutes):
 the read and gain benches wait out every range change (read from 920 to 1280 us, gain from 1262 to
@@ -106,7 +116,7 @@ rest of the figures by corner.
 | Predicted yield for 1 % from 0.1 to 100 uA at 3.0 V (stretch) | 99 % min | 100 (lower bound 99.85) | | | model, model |
 | Input noise on 1 MOhm, 0.1 Hz to 1 kHz, from .noise (stretch) | 10 pA max | 8.7 | 6.8 | 12.4 (missed) | extracted, noise |
 | The extracted array's own share of it (own row) | 2.5 pA min | 4.07 | 3.17 | 5.49 | extracted, noise |
-| Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.032 to 0.038 | 0.037 to 0.041 | 0.021 to 0.034 | extracted, gain |
+| Gain error of every range at full scale after the one-point calibration on 1 MOhm (own row) | 1 % max | 0.032 to 0.038 | 0.038 to 0.041 | 0.021 to 0.035 | extracted, gain |
 | The same, mean + 3 sigma in 20 mismatch samples, worst range (own rows, one a range) | 1 % max | 0.80 (100 kOhm); 0.33 to 0.80 over the ranges | | | extracted, gain |
 | Leakage of the off gain source into IIN (own row) | 1 pA max | | | 0.007 | extracted, gainleak |
 | Gain correction from 27 C read at -20 and 85 C (own rows) | 5 to 15 % | +11.3, -12.6 | | | extracted, gaindrift |

@@ -134,12 +134,12 @@ to the copy adds about 0.11 % (the model's kit equations) to 0.13 % (a 40-draw b
 
 ## Electrical characteristics
 
-Figures come from the CI run of commit 2242f14 (`taskset -c 0,1 bash .ci/run` on a clean clone),
+Figures come from the CI run of commit 26acb00 (`taskset -c 0,1 bash .ci/run` on a clean clone),
 with the core and the feedback array simulated from their extracted layouts (the core's parallel
 fingers merged, the array's strip bodies folded onto their ends) and the other blocks on their
 schematics (marked "extracted"), from the model fitted to that run ("model"), or from `make
-characterise` on commit d3cc9a0 ("characterise", doc/characterisation.md, with the array still on
-its schematic and before gaincal's two 1 pF plates). Corners: tt (3.3 V, 27 C), slow (ss,
+characterise` on commit 5f7b603 ("characterise", doc/characterisation.md, the same circuits as
+26acb00). Corners: tt (3.3 V, 27 C), slow (ss,
 3.0 V, -20 C, resistors and capacitors wcs), fast (ff, 3.6 V, 85 C, bcs). Mismatch runs are at tt
 and 3.0 V with fixed seeds.
 
@@ -170,12 +170,12 @@ and 3.0 V with fixed seeds.
 | Over-range recovery on 10 kOhm | 150 to 50 uA, back within 0.5 % | 2.7 us | 5.6 us | 2.3 us | 10 us (own) | extracted, clip |
 | Input noise on 1 MOhm | 0.1 Hz to 1 kHz, from .noise | 8.7 pA | 6.8 pA | 12.4 pA (missed) | 10 pA (stretch) | extracted, noise |
 | Input noise of the feedback array alone | the same, extracted array's resistors only | 4.07 pA | 3.17 pA | 5.49 pA | 2.5 pA min (own) | extracted, noise |
-| Gain error after one-point calibration | full scale, every range | 0.032 to 0.038 % | 0.037 to 0.041 % | 0.021 to 0.034 % | 1 % (own) | extracted, gain |
+| Gain error after one-point calibration | full scale, every range | 0.032 to 0.038 % | 0.038 to 0.041 % | 0.021 to 0.035 % | 1 % (own) | extracted, gain |
 | Gain error after calibration, mismatch | 20 samples, worst range (100 kOhm), mean + 3 sigma | 0.80 % | | | 1 % (own) | extracted, gain |
 | Gain correction taken at 27 C | read at -20 C, 85 C | +11.3 %, -12.6 % | | | | extracted, gaindrift |
 | Gain source leakage into IIN | off, IIN within 0.6 mV of VREF | | | 0.007 pA | 1 pA (own) | extracted, gainleak |
 | Gain source settling | GAIN_CAL pin to 0.1 % on 1 MOhm | 35 us | | | | characterise |
-| Charge through VREF during calibration | either way, net | 1.28 pC, 0.11 pC | 1.20 pC, 0.18 pC | 1.34 pC, 0.002 pC | | characterise |
+| Charge through VREF during calibration | either way, net | 1.31 pC, 0.15 pC | 1.24 pC, 0.23 pC | 1.36 pC, 0.018 pC | | characterise |
 | Model against transistors | read error at 0.1 uA on 1 MOhm | 0.0006 pp | 0.0005 pp | 0.0015 pp | 0.2 pp | model |
 | Predicted yield, 1 % from 0.1 to 100 uA | against the corner's resistors, and against the absolute nominal after gain calibration | 100 %, 100 % (lower bound 99.85 %, 2000 parts) | | | 99 % (stretch) | model, at 3.0 V |
 
