@@ -12,8 +12,6 @@ LAYERS = {
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 
-PORTS = ["IIN"] + [f"RE{r}" for r in range(8)] + ["VSS"]
-
 # units and strings of each range, as in the schematic
 UNITS = {0: 10, 1: 8, 2: 4, 3: 8, 4: 4, 5: 6, 6: 8, 7: 10}
 STRING = {0: 1, 1: 2, 2: 2, 3: 4, 4: 4, 5: 6, 6: 8, 7: 10}
@@ -196,15 +194,15 @@ def build(path):
     top_buses = ["RE0"]
     bottom_links = {net: span for net, span in bottom_spans.items() if net not in bottom_buses}
     top_links = {net: span for net, span in top_spans.items() if net not in top_buses}
-    for net, span in list(bottom_links.items()) + list(top_links.items()):
-        if net in ("IIN",) or net.startswith("RE"):
+    for net in list(bottom_links) + list(top_links):
+        if net == "IIN" or net.startswith("RE"):
             raise SystemExit(f"{net} has no bus in its channel")
     low_y, bottom_edge = assign_tracks(bottom_links, bottom_buses, ring_y1, -1)
     high_y, top_edge = assign_tracks(top_links, top_buses, ring_y2, 1)
 
-    # tracks: (net, y, width, x_min, x_max)
+    # Metal3 tracks: (net, y) to the x span of their stubs
     tracks = {}
-    for stubs, track_y, buses in ((bottom, low_y, bottom_buses), (top, high_y, top_buses)):
+    for stubs, track_y in ((bottom, low_y), (top, high_y)):
         for net, x, head in stubs:
             y = track_y[net]
             array.via("Metal1", "Metal2", x, head, columns=2)

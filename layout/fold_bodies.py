@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Fold the floating resistor-body nets of the feedback array's extraction onto the ends of their units.
-
-Magic extracts the body of every rhigh strip as a net of its own, tied to nothing but its
-capacitors, and signoff holds each such net with 1e15 Ohm. Sparse factors the matrix with these
-nets up to six times slower (the gain bench at slow took 366 s against 120 s without them). Each
-body's capacitors are split in halves onto the two ends of its strip, as a pi section of the line,
-so no capacitance is lost except a half that would join an end to itself. The kit's rhigh model
-carries the body's own substrate capacitance as well (ca, cp), so the folded netlist counts that
-part twice, which errs on the slow side.
-"""
+"""Fold the floating resistor-body nets of the feedback array's extraction onto the ends of their strips."""
 
 import importlib.util
 import os
@@ -51,6 +42,10 @@ def strip_of(net, corners):
     return found[0] if len(found) == 1 else None
 
 
+# Magic extracts each strip's body as a net joined only through capacitors, held by signoff with
+# 1e15 Ohm, and Sparse factors the matrix up to six times slower with them. Each body's capacitors
+# go in halves onto the strip's two ends, a pi section of the line. The kit's rhigh model carries
+# the body's substrate capacitance as well (ca, cp), so that part is counted twice, on the slow side.
 def fold(text, corners):
     lines = text.splitlines()
     devices = [line for line in lines if line[:1] in "Xx"]
