@@ -38,11 +38,10 @@ clean clone of commit 26acb00 with an empty HOME, which ran `signoff run` on sig
 signoff/feedback.toml and signoff/tia.toml, all three to SIGNOFF PASS. Pinned to two cores it took
 76.6 minutes and 142.1 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a
 budget of 80 minutes and 150 CPU-minutes. The machine's other six cores were busy meanwhile with
-mismatch runs of other seeds, `make plots` and `make characterise`. Commit 2242f14, which differs
-in the gain bench's solver (KLU, dropped since, doc/failures/fbarray-body-nets-sparse.md) and in
-the layout scripts' shared helpers (the same shapes), ran on all 8 cores in 27.8 minutes (143.1
-CPU-minutes) to SIGNOFF PASS, against the budget of 30, with the same figures except the gain rows,
-which differ by under 2e-4 percentage points. Where the two-core run spent its time, summed over
+mismatch runs of other seeds, `make plots` and `make characterise`. Commit db2558e, which adds
+documents, the regenerated pictures and characterisation, and script tidying that draws the same
+shapes, ran on all 8 cores in 26.3 minutes (136.3 CPU-minutes) to SIGNOFF PASS on all three
+configurations, against the budget of 30, with the same figures (values.csv of each compared). Where the two-core run spent its time, summed over
 each bench's runs from each run deck's writing to its log's last line:
 
 | Bench | Runs | Minutes |
