@@ -13,7 +13,7 @@ GDS := build/gds/core.gds
 ARRAY_GDS := build/gds/fbarray.gds
 EXTRACTED := build/extracted/core_merged.spice
 
-.PHONY: all rtl layout extract plots characterise typical sim crossings test signoff clean
+.PHONY: all rtl layout extract array plots characterise typical sim crossings test signoff clean
 
 all: typical
 
@@ -29,13 +29,21 @@ layout:
 	$(PYTHON_EXE) layout/core.py $(GDS)
 	$(PYTHON_EXE) layout/fbarray.py $(ARRAY_GDS)
 
+ARRAY_EXTRACT = $(SIGNOFF) extract signoff/feedback.toml fbarray --to build/magic && \
+	python3 layout/fold_bodies.py build/magic/fbarray.spice build/extracted/fbarray_folded.spice
+
 # Magic's extractions for the benches: the core's with its parallel fingers merged, the array's with
 # its strips' bodies folded onto their ends
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml core -D merged= --to build/magic
 	python3 layout/merge_fingers.py build/magic/core.spice $(EXTRACTED)
-	$(SIGNOFF) extract signoff/feedback.toml fbarray --to build/magic
-	python3 layout/fold_bodies.py build/magic/fbarray.spice build/extracted/fbarray_folded.spice
+	$(ARRAY_EXTRACT)
+
+# The array alone, drawn and extracted, for the planted faults that change it
+array:
+	@mkdir -p $(dir $(ARRAY_GDS))
+	$(PYTHON_EXE) layout/fbarray.py $(ARRAY_GDS)
+	$(ARRAY_EXTRACT)
 
 # Committed pictures, each named with its generator in doc/plots.md, from benches run in build/plots
 plots: $(VVP) extract

@@ -107,12 +107,17 @@ def field_rows():
     return widths, max(widths), height
 
 
+def row_origin(count):
+    """Width of a row of count strips, and its left edge with the row centred under the field."""
+    _, field_width, _ = field_rows()
+    row_width = count * PITCH - (PITCH - UNIT_W)
+    return row_width, (field_width - row_width) / 2
+
+
 def strips():
     """Left edge of every strip's body, with its bottom and top net (None for a dummy), left to right."""
     ends = [None] * DUMMIES + strings(mirror_order()) + [None] * DUMMIES
-    _, field_width, _ = field_rows()
-    row_width = len(ends) * PITCH - (PITCH - UNIT_W)
-    x0 = (field_width - row_width) / 2
+    _, x0 = row_origin(len(ends))
     return [(round(x0 + i * PITCH, 3), pair) for i, pair in enumerate(ends)]
 
 
@@ -160,8 +165,7 @@ def build(path):
     widths, field_width, field_height = field_rows()
 
     # resistor row centred under the field
-    row_width = len(units) * PITCH - (PITCH - UNIT_W)
-    x0 = (field_width - row_width) / 2
+    row_width, x0 = row_origin(len(units))
     centres = [x0 + i * PITCH + UNIT_W / 2 for i in range(len(units))]
     for i in range(len(units)):
         array.pcell("rhigh", x0 + i * PITCH, 0.0, w=f"{UNIT_W:g}u", l=f"{UNIT_L:g}u", b="0")

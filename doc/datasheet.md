@@ -236,8 +236,9 @@ side, so the centroid of every range sits at the centre of the row and a linear 
 resistance cancels in every ratio. Series links and the range ends run on Metal3 tracks in a
 channel above and below the strips, and the 17 MIM plates (Metal5 to TopMetal1) stand over the row
 in three rows, each range's plates together, with every top plate on IIN. The array holds 73,727
-um2 of MIM, 42 % of the kit's recommended total for a chip (174,800 um2, rule MIM.gR), which the
-chip's other MIM must leave room for. Its TopMetal1 covers 79 % of its area, above the chip-wide
+um2 of MIM (the MIM layer's area in build/gds/fbarray.gds as layout/fbarray.py draws it at commit
+26acb00, read with KLayout), 42 % of the kit's recommended total for a chip (174,800 um2, rule MIM.gR), which the
+chip's other MIM must leave room for. Its TopMetal1 covers 79 % of its area (the same reading), above the chip-wide
 maximum of 70 % (TM1.d), so the chip's fill elsewhere must bring the global density down. Nothing
 should be routed on TopMetal2 over the array, where it would couple into IIN.
 
