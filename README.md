@@ -34,39 +34,37 @@ corner.
 ## Results
 
 Every figure below comes from one run, unless it names another: `taskset -c 0,1 bash .ci/run` on a
-clean clone of commit 26acb00 with an empty HOME, which ran `signoff run` on signoff/core.toml,
-signoff/feedback.toml and signoff/tia.toml, all three to SIGNOFF PASS. Pinned to two cores it took
-76.6 minutes and 142.1 CPU-minutes (user plus sys of `bash .ci/run`, from /usr/bin/time), against a
-budget of 80 minutes and 150 CPU-minutes. The machine's other six cores were busy meanwhile with
-mismatch runs of other seeds, `make plots` and `make characterise`. Commit db2558e, which adds
-documents, the regenerated pictures and characterisation, and script tidying that draws the same
-shapes, ran on all 8 cores in 26.3 minutes (136.3 CPU-minutes) to SIGNOFF PASS on all three
-configurations, against the budget of 30, with the same figures (values.csv of each compared). Where the two-core run spent its time, summed over
-each bench's runs from each run deck's writing to its log's last line:
+clean clone of commit d238f3e with an empty HOME, which ran `signoff run` on signoff/core.toml,
+signoff/feedback.toml and signoff/tia.toml, all three to SIGNOFF PASS. Pinned to two cores, with
+the machine otherwise idle, it took 71.5 minutes and 133.9 CPU-minutes (user plus sys of `bash
+.ci/run`, from /usr/bin/time), against a budget of 80 minutes and 150 CPU-minutes. Commit 26acb00
+had taken 76.6 minutes and 142.1 CPU-minutes pinned the same way while the other six cores ran
+mismatch seeds, `make plots` and `make characterise`, before the faults on the array were narrowed
+to `make array`. Commit db2558e ran on all 8 cores in 26.3 minutes (136.3 CPU-minutes) to SIGNOFF
+PASS on all three configurations, against the budget of 30. All three runs gave the same figures
+(values.csv of each configuration compared). Where the two-core run of d238f3e spent its time,
+summed over each bench's runs from each run deck's writing to its log's last line:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| gain | 23 | 29.0 |
-| cal | 23 | 19.3 |
-| ratio | 63 | 17.4 |
-| read | 3 | 11.3 |
-| loop | 4 | 9.8 |
-| rangestep | 3 | 9.1 |
-| trim | 9 | 6.0 |
-| model | 4 | 5.0 |
-| offset | 30 | 2.7 |
+| gain | 23 | 26.1 |
+| cal | 23 | 17.7 |
+| ratio | 63 | 16.7 |
+| loop | 4 | 10.2 |
+| read | 3 | 10.2 |
+| rangestep | 3 | 8.4 |
+| trim | 9 | 5.2 |
+| model | 4 | 4.9 |
 | calrange | 3 | 2.7 |
-| clip | 3 | 2.2 |
-| flow, drift, noise, gaindrift, logic, array, comparator, gainleak | 16 | 4.8 |
+| offset | 30 | 2.7 |
+| flow | 1 | 2.2 |
+| clip, drift, noise, gaindrift, logic, array, comparator, gainleak | 18 | 5.0 |
 
-The planted faults took 10.2 minutes of the run (rangestep at every corner for drive_unlimited, and
-the core and array drawn and extracted again for nine_units, since narrowed to the array alone with
-`make array`), and signoff/feedback.toml under a minute.
-Since the run of commit f367973 (70.3 minutes), the gain, rangestep and calrange runs took about a
-quarter longer while cal and read took as long, and the faults' new builds and the array's own
-sign-off were added. Side by side on one core each, the gain deck at tt took 80 s with the folded
-array and 84 s with the array's schematic, so the extraction itself costs nothing there; the
-growth is put down to the heavier load on the other six cores this time, which was not measured.
+The planted faults took 9.0 minutes of the run (mostly rangestep at every corner for
+drive_unlimited), and signoff/feedback.toml under a minute.
+Since the run of commit f367973 (70.3 minutes) the array's own sign-off and its extraction in
+every bench were added; side by side on one core each, the gain deck at tt took 80 s with the
+folded array and 84 s with the array's schematic.
 
 The slow gates cost most of the growth since commit b7c2894 (35.3 minutes and 69.4 CPU-minutes):
 the read and gain benches wait out every range change (read from 920 to 1280 us, gain from 1262 to
@@ -223,6 +221,7 @@ switches, gate drives, shifters, comparator, bias and gain source drawn, and the
 | `make sim BENCH=loop CORNER=fast` | One bench at one corner while designing. |
 | `make layout` | Draws the core and the feedback array from the kit's PCells with layout/core.py and layout/fbarray.py into build/gds/core.gds and build/gds/fbarray.gds (run with $PYTHON_EXE, whose KLayout has the kit's PCells). |
 | `make extract` | Extracts both with `signoff extract` into build/magic/, merges the core's parallel fingers into build/extracted/core_merged.spice and folds the array's strip bodies onto their ends in build/extracted/fbarray_folded.spice, the netlists that every bench simulates. |
+| `make array` | Draws and extracts the feedback array alone, as `make layout` and `make extract` do for it; the planted faults that change the array build with it. |
 | `make plots` | Runs the benches afresh and redraws every picture in doc/ (doc/plots.md names each one's generator); it needs matplotlib. |
 | `make characterise` | Runs the benches for the datasheet figures that no row holds (largest sensor capacitance, calibration's load on VREF and VDDA, the gain source's settling) and writes doc/characterisation.md. |
 | `make crossings` | Runs cal, read, loop, trim, gain and gainleak once at five crossings of the corners and writes doc/crossings.md. |
