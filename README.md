@@ -62,6 +62,7 @@ summed over each bench's runs from each run deck's writing to its log's last lin
 
 The planted faults took 9.0 minutes of the run (mostly rangestep at every corner for
 drive_unlimited), and signoff/feedback.toml under a minute.
+
 Since the run of commit f367973 (70.3 minutes) the array's own sign-off and its extraction in
 every bench were added; side by side on one core each, the gain deck at tt took 80 s with the
 folded array and 84 s with the array's schematic.
