@@ -133,7 +133,7 @@ rest of the figures by corner.
 | Logic flow: router violations, setup and hold slack (slow, fast Liberty, 5 % derate, worst of the flow's own, min, nominal and max RC extraction), KLayout DRC and LVS errors | 0, 0 ns min, 0, 0 | 0; 2998.5 / 0.296 ns; 2999.3 / 0.096 ns; 0; 0 | | | flow, flow |
 | Worst IIN excursion over six range changes at a steady current (own row) | 50 mV max | 12.0 | 14.7 | 9.7 | extracted, rangestep |
 | Worst time from the pins' change to VREF - VOUT within 0.1 % (own row) | 150 us max | 77.3 | 97.2 | 80.0 | extracted, rangestep |
-| Calibration on 10 kOhm with 20 uA switched on at CAL_DONE: residual before it, CAL_DONE, IIN excursion after it (own rows) | 0.6 mV, 100 us, 50 mV max | 0.058, 62.0, 14.7 | 0.157, 62.0, 18.2 | 0.110, 62.0, 11.9 | extracted, calrange |
+| Calibration on 10 kOhm with 20 uA switched on at CAL_DONE through a 0.3 us lag: residual before it, CAL_DONE, IIN excursion after it (own rows) | 0.6 mV, 100 us, 50 mV max | 0.058, 62.0, 14.7 | 0.157, 62.0, 18.2 | 0.110, 62.0, 11.9 | extracted, calrange |
 | Phase margin with the 50 kOhm gate on and the 10 kOhm gate at one and two times its resistor, zero and 20 uA (printed, not held) | | 41.2 | 51.9 | 30.1; 37.4 at 3.0 V, -20 C | extracted, loop |
 
 The model takes every mismatch sigma from the kit's parameters (sg13g2_moshv_mismatch.lib and

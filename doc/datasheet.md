@@ -66,11 +66,11 @@ follower clock the force and sense gates of the range that RANGE selects close w
 parked (the gate drives are fast while it is), and the next clock swaps the park switch for the
 isolation switch. CAL_DONE rises 62.0 us after the release at every corner (at 250 kHz) and means
 that the trim is set and the loop is closed on the selected range, so the host's first current
-meets no range change. With RANGE at 000 and 20 uA switched on as CAL_DONE rises, IIN moves by at
-most 18.3 mV. The residual offset has settled to well within 0.6 mV by 100 us after the release. A
-RANGE code written during calibration is taken up after CAL_DONE as an ordinary range change. A
-new reset repeats the whole sequence, so the host must again hold the sensor at zero until
-CAL_DONE.
+meets no range change. With RANGE at 000 and 20 uA switched on as CAL_DONE rises with a 0.3 us
+time constant, IIN moves by at most 18.3 mV. A faster step moves it further. The residual offset
+has settled to well within 0.6 mV by 100 us after the release. A RANGE code written during
+calibration is taken up after CAL_DONE as an ordinary range change. A new reset repeats the whole
+sequence, so the host must again hold the sensor at zero until CAL_DONE.
 
 During calibration the macro draws about 137 uA (against 130.1 uA once CAL_DONE is high, both with the 5 uA of IBIAS) from VDDA, and the switches around the op-amp
 inputs move about 1.3 pC in each direction, 0.18 pC net at most, with peaks of 31 to 50 uA through the VREF pin, so the VREF source must hold its voltage against
@@ -148,7 +148,7 @@ and 3.0 V with fixed seeds.
 | Analog supply current | after calibration, zero sensor current | 130.1 uA | 130.2 uA | 130.0 uA | 170 uA at tt | extracted, cal |
 | Analog supply current | during calibration | 137.3 uA | 137.0 uA | 137.7 uA | | characterise |
 | Reset release to CAL_DONE | loop closed on the selected range | 62.0 us | 62.0 us | 62.0 us | 100 us | extracted, cal |
-| IIN excursion after CAL_DONE | 10 kOhm, 20 uA switched on as CAL_DONE rises | 14.8 mV | 18.3 mV | 12.0 mV | 50 mV (own) | extracted, calrange |
+| IIN excursion after CAL_DONE | 10 kOhm, 20 uA switched on as CAL_DONE rises with a 0.3 us time constant | 14.8 mV | 18.3 mV | 12.0 mV | 50 mV (own) | extracted, calrange |
 | Residual input offset | 100 us after reset release | 0.058 mV | 0.156 mV | 0.110 mV | 0.6 mV | extracted, cal |
 | Residual input offset, mismatch | worst of 20 samples | 0.303 mV | | | 0.6 mV | extracted, cal |
 | Offset before trim, mismatch | 30 samples | mean -0.27 mV, sigma 1.01 mV (mean + 4 sigma 4.31 mV) | | | 4 sigma + mean within 12 mV | extracted, offset |
