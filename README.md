@@ -42,7 +42,11 @@ had taken 76.6 minutes and 142.1 CPU-minutes pinned the same way while the other
 mismatch seeds, `make plots` and `make characterise`, before the faults on the array were narrowed
 to `make array`. Commit db2558e ran on all 8 cores in 26.3 minutes (136.3 CPU-minutes) to SIGNOFF
 PASS on all three configurations, against the budget of 30. All three runs gave the same figures
-(values.csv of each configuration compared). Where the two-core run of d238f3e spent its time,
+(values.csv of each configuration compared). Commit 3f32e39, which changed documents only, ran
+pinned the same way to SIGNOFF PASS on all three configurations, and the rows of its values.csv
+read against the tables below (cal, trim, read, calrange, rangestep, noise and flow) gave the same
+figures. On a slower host it took 93.8 minutes and 177.8 CPU-minutes, over the budget (ci-cost in
+signoff/pending). Where the two-core run of d238f3e spent its time,
 summed over each bench's runs from each run deck's writing to its log's last line:
 
 | Bench | Runs | Minutes |
