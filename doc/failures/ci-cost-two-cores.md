@@ -92,3 +92,15 @@ cores meanwhile. It stays within 80 minutes and 150 CPU-minutes, with 10 minutes
 spare; the next block that lengthens a transient has to win time back first.
 The same commit on all 8 cores took 25.2 minutes and 132.4 CPU-minutes, under the 30 minutes, with
 the same figures. The faults' three rangestep runs, the longest of the run, now set its tail.
+
+## A slower host
+
+The run of commit d238f3e pinned to two cores took 71.5 minutes and 133.9 CPU-minutes. Commit
+3f32e39, which changed documents only, took 93.8 minutes and 177.8 CPU-minutes pinned the same way
+on a fresh clone with the machine otherwise idle, and passed with the same figures in the rows read
+against the README (cal, trim, read, calrange, rangestep, noise and flow). Every bench took longer,
+from gain (33.0 against 26.1 minutes summed over its runs) and ratio (21.0 against 16.7) to cal
+(30.6 against 17.7), so the cause is the host and not a run that grew. The 8.5 minutes of margin
+that d238f3e left are smaller than that spread. No run was cut in that commit, so the miss stands
+as ci-cost in signoff/pending, and the cheapest cut left is still the gain bench's op from the
+first guess (above).
