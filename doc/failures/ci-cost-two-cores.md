@@ -102,5 +102,4 @@ against the README (cal, trim, read, calrange, rangestep, noise and flow). Every
 from gain (33.0 against 26.1 minutes summed over its runs) and ratio (21.0 against 16.7) to cal
 (30.6 against 17.7), so the cause is the host and not a run that grew. The 8.5 minutes of margin
 that d238f3e left are smaller than that spread. No run was cut in that commit, so the miss stands
-as ci-cost in signoff/pending, and the cheapest cut left is still the gain bench's op from the
-first guess (above).
+as ci-cost in signoff/pending. The gain bench is still the largest cost of the run.
