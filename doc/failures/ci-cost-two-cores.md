@@ -98,8 +98,9 @@ the same figures. The faults' three rangestep runs, the longest of the run, now 
 The run of commit d238f3e pinned to two cores took 71.5 minutes and 133.9 CPU-minutes. Commit
 3f32e39, which changed documents only, took 93.8 minutes and 177.8 CPU-minutes pinned the same way
 on a fresh clone with the machine otherwise idle, and passed with the same figures in the rows read
-against the README (cal, trim, read, calrange, rangestep, noise and flow). Every bench took longer,
-from gain (33.0 against 26.1 minutes summed over its runs) and ratio (21.0 against 16.7) to cal
-(30.6 against 17.7), so the cause is the host and not a run that grew. The 8.5 minutes of margin
+against the README (cal, trim, read, calrange, rangestep, noise and flow). Each of the eight deck
+benches timed (gain, cal, ratio, read, rangestep, trim, calrange and offset) took 15 to 73 % longer,
+from offset (3.1 against 2.7 minutes summed over its runs) and gain (33.0 against 26.1) to cal
+(30.6 against 17.7). The decks were the same, so the cause lies in the host. The 8.5 minutes of margin
 that d238f3e left are smaller than that spread. No run was cut in that commit, so the miss stands
 as ci-cost in signoff/pending. The gain bench is still the largest cost of the run.
