@@ -101,6 +101,7 @@ on a fresh clone with the machine otherwise idle, and passed with the same figur
 against the README (cal, trim, read, calrange, rangestep, noise and flow). Each of the eight deck
 benches timed (gain, cal, ratio, read, rangestep, trim, calrange and offset) took 15 to 73 % longer,
 from offset (3.1 against 2.7 minutes summed over its runs) and gain (33.0 against 26.1) to cal
-(30.6 against 17.7). The decks were the same, so the cause lies in the host. The 8.5 minutes of margin
+(30.6 against 17.7). The decks were the same, so the cause lies in the host. Commit 62a1754, with documents and the
+pending list changed, took 90.2 minutes and 168.5 CPU-minutes on the same host, with the same figures. The 8.5 minutes of margin
 that d238f3e left are smaller than that spread. No run was cut in that commit, so the miss stands
 as ci-cost in signoff/pending. The gain bench is still the largest cost of the run.
