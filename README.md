@@ -47,8 +47,8 @@ pinned the same way to SIGNOFF PASS on all three configurations, and the rows of
 read against the tables below (cal, trim, read, calrange, rangestep, noise and flow) gave the same
 figures. On a slower host it took 93.8 minutes and 177.8 CPU-minutes, over the budget (ci-cost in
 signoff/pending), and commit 62a1754, which changed documents and the pending list only, took 90.2
-minutes and 168.5 CPU-minutes there with the same figures and SIGNOFF PASS on all three. Where the two-core run of d238f3e spent its time,
-summed over each bench's runs from each run deck's writing to its log's last line:
+minutes and 168.5 CPU-minutes there with the same figures and SIGNOFF PASS on all three. Where
+the two-core run of d238f3e spent its time, summed over each bench's runs from each run deck's writing to its log's last line:
 
 | Bench | Runs | Minutes |
 |---|---|---|
